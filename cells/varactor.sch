@@ -1,0 +1,92 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {varactor  AC-coupled accumulation MOS varactor for fine tuning} -200 -700 0 0 0.4 0.4 {}
+T {The tank common mode sits near 1.0 V at tt, high on the flat top of the C-V curve, so the
+gates are AC-coupled and biased at vdd/3. vctrl at vdd/2 then lies on the slope with about one
+band step of reach on each side (DR-4, DR-6). The divider is switched off in sleep.} -200 -640 0 0 0.25 0.25 {}
+
+C {iopin.sym} -150 -450 0 0 {name=p1 lab=tank_p}
+C {iopin.sym} -150 -420 0 0 {name=p2 lab=tank_n}
+C {ipin.sym} -150 -390 0 0 {name=p3 lab=vctrl}
+C {ipin.sym} -150 -360 0 0 {name=p4 lab=en}
+C {iopin.sym} -150 -330 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -150 -300 0 0 {name=p6 lab=vss}
+
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank_p}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_p}
+T {2.4 pF: 8x the varactor, keeps 80 % of its range} 30 0 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=tank_n}
+C {lab_pin.sym} 300 30 0 0 {name=l4 lab=gate_n}
+
+C {sg13g2_pr/sg13_svaricap.sym} 700 0 0 0 {name=C3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {lab_pin.sym} 660 0 0 0 {name=l5 lab=gate_n}
+C {lab_pin.sym} 700 -30 0 0 {name=l6 lab=vctrl}
+C {lab_pin.sym} 740 0 0 1 {name=l7 lab=gate_p}
+C {lab_pin.sym} 700 30 0 0 {name=l8 lab=vss}
+T {largest cell, Nx 10: 2 x 6.7 fF range a cell} 760 30 0 0 0.2 0.2 {}
+T {The kit symbol names its pins G2 bn G1 NW in netlist order, while the model subcircuit
+takes G1 W G2 bn, so the top pin is the well (vctrl) and the bottom pin the substrate.} 660 -120 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_svaricap.sym} 1100 0 0 0 {name=C4 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {lab_pin.sym} 1060 0 0 0 {name=l9 lab=gate_n}
+C {lab_pin.sym} 1100 -30 0 0 {name=l10 lab=vctrl}
+C {lab_pin.sym} 1140 0 0 1 {name=l11 lab=gate_p}
+C {lab_pin.sym} 1100 30 0 0 {name=l12 lab=vss}
+T {second cell for 2 band steps of range} 1160 30 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 0 {name=l13 lab=gate_p}
+C {lab_pin.sym} 0 330 0 0 {name=l14 lab=gate_bias}
+T {4.3k: 2 % tank Q loss, gate settles in 30 ns} 30 300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R2 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l15 lab=gate_n}
+C {lab_pin.sym} 300 330 0 0 {name=l16 lab=gate_bias}
+
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R3 w=1u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 600 330 0 0 {name=l18 lab=gate_bias}
+T {4.2k over 2.1k: vdd/3, 190 uA} 630 300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 270 0 0 {name=l19 lab=gate_bias}
+C {lab_pin.sym} 900 330 0 0 {name=l20 lab=divider}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 1220 270 0 1 {name=l21 lab=divider}
+C {lab_pin.sym} 1180 300 0 0 {name=l22 lab=en}
+C {lab_pin.sym} 1220 330 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1220 300 0 1 {name=l24 lab=vss}
+T {sleep switch, 60 ohm against 2.1k} 1250 340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1500 270 0 0 {name=l25 lab=gate_p}
+C {lab_pin.sym} 1500 330 0 0 {name=l26 lab=vss}
+T {wire: 50 um gate strap} 1530 300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1700 300 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 270 0 0 {name=l27 lab=gate_n}
+C {lab_pin.sym} 1700 330 0 0 {name=l28 lab=vss}
+
+C {sg13g2_pr/cap_cpara.sym} 1900 300 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1900 270 0 0 {name=l29 lab=vctrl}
+C {lab_pin.sym} 1900 330 0 0 {name=l30 lab=vss}
+T {wire: 100 um from tune_hold} 1930 300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 2100 300 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 270 0 0 {name=l31 lab=tank_p}
+C {lab_pin.sym} 2100 330 0 0 {name=l32 lab=vss}
+T {wire: 50 um varactor bus} 2130 300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2300 270 0 0 {name=l33 lab=tank_n}
+C {lab_pin.sym} 2300 330 0 0 {name=l34 lab=vss}

@@ -1,0 +1,121 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco_core  Complementary cross-coupled core with AC-coupled PMOS pair} -200 -700 0 0 0.4 0.4 {}
+T {NMOS pair DC cross-coupled over the tail. PMOS gates AC-coupled and biased from the sensed
+tank common mode less a shift, because both gate drops and a 150 mV tail do not fit 1.08 V at
+the slow corner (DR-7). The shift current tracks the tail, so the tank common mode is low
+impedance and settles within a few ns of enable.} -200 -640 0 0 0.25 0.25 {}
+
+C {iopin.sym} -150 -450 0 0 {name=p1 lab=tank_p}
+C {iopin.sym} -150 -420 0 0 {name=p2 lab=tank_n}
+C {ipin.sym} -150 -390 0 0 {name=p3 lab=nbias}
+C {iopin.sym} -150 -360 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -150 -330 0 0 {name=p5 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=17.6p ad=15.2p ps=100u pd=83.8u}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_p}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {80u/0.13: gm/Id 12 at 1.5 mA, slow} 50 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=17.6p ad=15.2p ps=100u pd=83.8u}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=tank_n}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tank_p}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
+T {matched to M1} 350 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M3 l=0.13u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=24.6p ad=22.8p ps=140u pd=128u}
+C {lab_pin.sym} 20 -220 0 1 {name=l9 lab=tank_p}
+C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=gate_p}
+C {lab_pin.sym} 20 -280 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 20 -250 0 1 {name=l12 lab=vdd}
+T {120u/0.13: gm near NMOS pair with 0.2 V Vsd} 50 -210 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=M4 l=0.13u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=24.6p ad=22.8p ps=140u pd=128u}
+C {lab_pin.sym} 320 -220 0 1 {name=l13 lab=tank_n}
+C {lab_pin.sym} 280 -250 0 0 {name=l14 lab=gate_n}
+C {lab_pin.sym} 320 -280 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 320 -250 0 1 {name=l16 lab=vdd}
+T {matched to M3} 350 -210 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 250 0 0 {name=M5 l=0.36u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=94.2p ad=91.2p ps=519u pd=498u}
+C {lab_pin.sym} 170 220 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 130 250 0 0 {name=l18 lab=nbias}
+C {lab_pin.sym} 170 280 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 170 250 0 1 {name=l20 lab=vss}
+T {tail 3 mA, 10x the bias diode; Vdsat 0.13 V at slow} 200 290 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M6 l=0.36u w=22u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.48p ad=4.18p ps=45.4u pd=22.8u}
+C {lab_pin.sym} 620 220 0 1 {name=l21 lab=cm}
+C {lab_pin.sym} 580 250 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} 620 280 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 620 250 0 1 {name=l24 lab=vss}
+T {shift sink 140 uA: cm 0.38 V below the tank} 650 290 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=l25 lab=tank_n}
+C {lab_pin.sym} 600 -270 0 0 {name=l26 lab=gate_p}
+T {300 fF: 0.7 of the swing on the PMOS gate} 630 -300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=C2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -330 0 0 {name=l27 lab=tank_p}
+C {lab_pin.sym} 800 -270 0 0 {name=l28 lab=gate_n}
+
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=R1 w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -130 0 0 {name=l29 lab=gate_p}
+C {lab_pin.sym} 600 -70 0 0 {name=l30 lab=cm}
+T {2.1k: gate settles in 1 ns, 4 % tank Q loss} 630 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=R2 w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -130 0 0 {name=l31 lab=gate_n}
+C {lab_pin.sym} 800 -70 0 0 {name=l32 lab=cm}
+
+C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R3 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -130 0 0 {name=l33 lab=tank_p}
+C {lab_pin.sym} 1000 -70 0 0 {name=l34 lab=cm}
+T {5.1k: common-mode sense, 10k differential load} 1030 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=R4 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -130 0 0 {name=l35 lab=tank_n}
+C {lab_pin.sym} 1200 -70 0 0 {name=l36 lab=cm}
+
+C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 0 {name=l37 lab=tank_p}
+C {lab_pin.sym} 1000 230 0 0 {name=l38 lab=vss}
+T {wire: 100 um of tank bus} 1030 200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 170 0 0 {name=l39 lab=tank_n}
+C {lab_pin.sym} 1200 230 0 0 {name=l40 lab=vss}
+
+C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l41 lab=tail}
+C {lab_pin.sym} 1400 230 0 0 {name=l42 lab=vss}
+T {wire: 40 um tail strap} 1430 200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 170 0 0 {name=l43 lab=gate_p}
+C {lab_pin.sym} 1600 230 0 0 {name=l44 lab=vss}
+T {wire: 30 um gate run} 1630 200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 170 0 0 {name=l45 lab=gate_n}
+C {lab_pin.sym} 1800 230 0 0 {name=l46 lab=vss}
