@@ -13,7 +13,7 @@ CELLS := vco_core tail_bias cap_bank varactor tune_hold \
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test signoff calibration clean
+.PHONY: all netlists rtl logic-test test signoff calibration clean
 
 all: netlists rtl
 
@@ -30,6 +30,28 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Calibration logic
+# ------------------------------------------------------------------------------
+
+RTL := rtl/lo_cal.sv
+
+rtl: build/rtl/lo_cal.vvp build/logic/lo_cal_cells.spice
+
+build/rtl/lo_cal.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/logic/lo_cal_cells.v: $(RTL) flow/synth.ys
+	@mkdir -p build/logic
+	yosys -q -c flow/synth.ys
+
+build/logic/lo_cal_cells.spice: build/logic/lo_cal_cells.v flow/lo_cal_spice.py
+	$(PYTHON) flow/lo_cal_spice.py $< $@
+
+logic-test: build/rtl/lo_cal.vvp
+	tests/logic/run.sh
 
 clean:
 	rm -rf build

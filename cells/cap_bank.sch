@@ -166,12 +166,12 @@ C {sg13g2_pr/cap_cpara.sym} 1700 1200 0 0 {name=CW7 model=cparasitic C=16f spice
 C {lab_pin.sym} 1700 1170 0 0 {name=l63 lab=sn3}
 C {lab_pin.sym} 1700 1230 0 0 {name=l64 lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CF0 model=cap_cmim w=10.3u l=10.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CF0 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l100 lab=tank_p}
 C {lab_pin.sym} 0 1730 0 0 {name=l101 lab=vss}
-T {160 fF trim: code 8 near 5.26 GHz at tt} 30 1700 0 0 0.2 0.2 {}
+T {95 fF trim: code 8 near 5.26 GHz at tt} 30 1700 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CF1 model=cap_cmim w=10.3u l=10.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CF1 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1670 0 0 {name=l102 lab=tank_n}
 C {lab_pin.sym} 600 1730 0 0 {name=l103 lab=vss}
 

@@ -17,48 +17,48 @@ C {ipin.sym} -300 -140 0 0 {name=p7 lab=enb}
 C {iopin.sym} -100 -220 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -100 -180 0 0 {name=p9 lab=vss}
 T {Loads} -400 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=out_n}
-T {240 ohm: 600 mV full switch at 2.5 mA} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=2e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {346 ohm: gain 1 at 5.6 GHz into 90 fF} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=2e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=out_p}
-T {240 ohm: matches R1} 340 -50 0 0 0.2 0.2 {}
+T {346 ohm: matches R1} 340 -50 0 0 0.2 0.2 {}
 T {Differential pair} -400 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+as=2.2p ad=2.2p ps=14.2u pd=14.2u}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=gp}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {W 8u: gate under 25 fF for the tank budget} 60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W 10u: 10 fF differential seen by the tank} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+as=2.2p ad=2.2p ps=14.2u pd=14.2u}
 C {lab_pin.sym} 320 170 0 1 {name=l9 lab=out_p}
 C {lab_pin.sym} 280 200 0 0 {name=l10 lab=gn}
 C {lab_pin.sym} 320 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 320 200 0 1 {name=l12 lab=vss}
-T {W 8u: matches M1} 360 150 0 0 0.2 0.2 {}
+T {W 10u: matches M1} 360 150 0 0 0.2 0.2 {}
 T {Tail mirror} -400 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.3u w=50u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.5u w=150u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.8p ad=9.5p ps=71.6u pd=69u}
+as=29.4p ad=28.5p ps=175.6u pd=169u}
 C {lab_pin.sym} 20 370 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vss}
 T {50 x M4: 2.5 mA from 50 uA} 60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M4 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 370 0 1 {name=l17 lab=ibias}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 320 370 0 1 {name=l17 lab=reference}
 C {lab_pin.sym} 280 400 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 320 430 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l20 lab=vss}
-T {unit finger of M3, diode} 360 350 0 0 0.2 0.2 {}
+T {unit finger of M3} 360 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -67,6 +67,14 @@ C {lab_pin.sym} 580 400 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 620 430 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l24 lab=vss}
 T {sleep clamp, only leakage to hold} 660 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M7 l=0.3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+C {lab_pin.sym} 920 370 0 1 {name=l55 lab=ibias}
+C {lab_pin.sym} 880 400 0 0 {name=l56 lab=ibias}
+C {lab_pin.sym} 920 430 0 1 {name=l57 lab=reference}
+C {lab_pin.sym} 920 400 0 1 {name=l58 lab=vss}
+T {diode over M4: M4 sees the 0.15 V of M3 at ss} 960 350 0 0 0.2 0.2 {}
 T {Input coupling} -400 540 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l25 lab=in_p}
@@ -85,14 +93,14 @@ C {lab_pin.sym} 900 570 0 1 {name=l31 lab=vb}
 C {lab_pin.sym} 900 630 0 1 {name=l32 lab=gn}
 T {7.8 kohm: matches R3} 940 550 0 0 0.2 0.2 {}
 T {Gate bias divider} -400 740 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R5 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R5 w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 0 830 0 1 {name=l34 lab=vb}
-T {5.3 kohm: vb near 0.83 vdd} 40 750 0 0 0.2 0.2 {}
+T {1.2 kohm: vb near 0.96 vdd} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=R6 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 1 {name=l35 lab=vb}
 C {lab_pin.sym} 300 830 0 1 {name=l36 lab=divider}
-T {26 kohm: divider near 40 uA} 340 750 0 0 0.2 0.2 {}
+T {26 kohm: divider near 45 uA} 340 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------
+# calibration.py  Full band search on transistors with lo_cal in d_cosim
+# ------------------------------------------------------------------------------
+
+import os
+
+from wake import (CODE_BITS, COUNT_BITS, bit_measures, load_waveform,
+                  measure, resonance, spice, supply, wake_deck, word_at)
+
+T_EN = 10e-9
+T_STOP = T_EN + 1.49e-6
+TARGET_HZ = 5.3e9
+
+# done may come 1.42 us after en, which leaves 60 ns at the final code
+FINAL_SPAN = 30e-9
+
+
+def main():
+    folder = spice.work_dir()
+    waves = os.path.join(folder, "calibration.txt")
+    control = [
+        "meas tran t_done when v(done)=%g rise=1" % (supply() / 2),
+        'echo "t_done = $&t_done"',
+        "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
+        "let vcode = 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6)"
+        " + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)",
+        "linearize vtank vcode v(done)",
+        "wrdata %s vtank vcode v(done)" % waves,
+    ] + bit_measures(CODE_BITS + COUNT_BITS, T_STOP)
+    deck = wake_deck("whole macro calibrating", T_EN, T_STOP,
+                     ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(done)"]
+                     + ["v(%s)" % bit for bit in CODE_BITS + COUNT_BITS],
+                     control)
+    figures, _ = spice.run(deck, "calibration", expect=["t_done"] + CODE_BITS)
+
+    settle = figures["t_done"] - T_EN
+    code = word_at(figures, CODE_BITS, supply())
+    count = word_at(figures, COUNT_BITS, supply())
+
+    data = load_waveform_columns(waves)
+    time, tank = data[0], data[1]
+    final_stop = time[-1]
+    final_start = max(figures["t_done"], final_stop - FINAL_SPAN)
+    f_final = measure.frequency(time, tank, final_start, final_stop)
+
+    f_code = resonance(code, "resonance_final")
+    neighbour = measure.neighbour_code(code, f_final, TARGET_HZ)
+    f_neighbour = resonance(neighbour, "resonance_neighbour")
+    residual = measure.residual_steps(f_final, TARGET_HZ, f_code, f_neighbour)
+
+    print("settle_us = %.4f" % (settle * 1e6))
+    print("final_code = %d" % code)
+    print("last_count = %d" % count)
+    print("f_final_ghz = %.5f" % (f_final / 1e9))
+    print("f_code_ac_ghz = %.5f" % (f_code / 1e9))
+    print("f_neighbour_ac_ghz = %.5f" % (f_neighbour / 1e9))
+    print("step_mhz = %.2f" % (abs(f_code - f_neighbour) / 1e6))
+    print("residual_steps = %.4f" % residual)
+
+
+def load_waveform_columns(path):
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 6:
+        raise spice.SimulationError("no waveform in %s" % path)
+    # wrdata writes a time column before every vector
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+* ------------------------------------------------------------------------------
+* prescaler.sp  LO buffer and div_cml dividing 4.5 and 6.2 GHz
+* ------------------------------------------------------------------------------
+
+.param fin   = 4.5G
+.param swing = 0.5
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and enable
+* ------------------------------------------------------------------------------
+
+Vdd        vdd      0  {vdd}
+Vbuffer    vdd      vdd_buffer  0
+Vdivider   vdd      vdd_divider 0
+
+Ibuffer    vdd      ibias_buffer  50u
+Rbuffer    vdd      ibias_buffer  1Meg
+Idivider   vdd      ibias_divider 50u
+Rdivider   vdd      ibias_divider 1Meg
+
+Ven        en_src   0  pulse(0 {vdd} 0.2n 50p 50p 1 2)
+Ven_b      enb_src  0  pulse({vdd} 0 0.2n 50p 50p 1 2)
+Ren        en_src   en   100
+Renb       enb_src  enb  100
+
+* ------------------------------------------------------------------------------
+* VCO stand-in, tank impedance and wiring
+* ------------------------------------------------------------------------------
+
+Vtank_p    src_p    0  sin(0.65 {swing/2}  {fin} 0 0 0)
+Vtank_n    src_n    0  sin(0.65 {-swing/2} {fin} 0 0 0)
+Rtank_p    src_p    tank_p  150
+Rtank_n    src_n    tank_n  150
+XCwire_p   tank_p   0  cap_cmim w=3.6u l=3.6u m=1
+XCwire_n   tank_n   0  cap_cmim w=3.6u l=3.6u m=1
+
+* ------------------------------------------------------------------------------
+* Buffer, divider and the cml2cmos input load
+* ------------------------------------------------------------------------------
+
+Xbuffer    tank_p tank_n lo_p lo_n ibias_buffer en enb vdd_buffer 0 lo_buffer
+XCload_p   lo_p     0  cap_cmim w=5.12u l=5.12u m=1
+XCload_n   lo_n     0  cap_cmim w=5.12u l=5.12u m=1
+
+Xdivider   lo_p lo_n div_p div_n ibias_divider en enb vdd_divider 0 div_cml
+XCnext_p   div_p    0  cap_cmim w=1.8u l=1.8u m=1
+XCnext_n   div_n    0  cap_cmim w=1.8u l=1.8u m=1
+
+.save v(src_p) v(src_n) v(div_p) v(div_n) i(Vdivider)
+
+* ------------------------------------------------------------------------------
+* Two transients and the division ratio
+* The divider starts from its balanced state without a reset, which takes
+* several nanoseconds at the fast corner, so counting starts at 11 ns. The
+* first ratio is kept as a variable because the second transient replaces the
+* plot that holds it.
+
+.control
+let maxstep = 1/6.2e9/60
+
+tran $&maxstep 16n 0 $&maxstep
+let input  = v(src_p) - v(src_n)
+let output = v(div_p) - v(div_n)
+meas tran in_first  when input=0  rise=1 td=11n
+meas tran in_last   when input=0  rise=17 td=11n
+meas tran out_first when output=0 rise=1 td=11n
+meas tran out_last  when output=0 rise=9 td=11n
+let ratio_4g5 = ((out_last - out_first)/8)/((in_last - in_first)/16)
+set ratio_4g5 = $&ratio_4g5
+
+alterparam fin=6.2G
+reset
+tran $&maxstep 16n 0 $&maxstep
+let input  = v(src_p) - v(src_n)
+let output = v(div_p) - v(div_n)
+meas tran in_first  when input=0  rise=1 td=11n
+meas tran in_last   when input=0  rise=17 td=11n
+meas tran out_first when output=0 rise=1 td=11n
+meas tran out_last  when output=0 rise=9 td=11n
+meas tran supply    avg i(Vdivider) from=11n to=16n
+let ratio_6g2 = ((out_last - out_first)/8)/((in_last - in_first)/16)
+let div_ma    = 1000*supply
+
+echo "ratio_4g5 = $ratio_4g5"
+echo "ratio_6g2 = $&ratio_6g2"
+echo "div_ma = $&div_ma"
+.endc
+
+.end

@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------------------
+# wake.py  Shared decks for the whole-circuit command benches
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from impetus_lo import measure, spice  # noqa: E402
+
+COUNT_BITS = ["cnt%d" % bit for bit in range(8, -1, -1)]
+CODE_BITS = ["code%d" % bit for bit in range(3, -1, -1)]
+
+
+def hot_model_fix(path):
+    """altermod lines that keep the svaricap well diode finite when hot.
+
+    The kit gives that diode vj = 0.1 V, which its default temperature law
+    drives below zero above about 50 C, so hot runs stop on NaN. tlevc=1
+    holds vj constant and touches no other device.
+    """
+    return ["altermod %s.xc%d:dsubw tlevc=1" % (path, index) for index in (3, 4)]
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def resonance(code, name):
+    """Tank's AC resonance at a code with the varactor at mid-supply."""
+    deck = "\n".join([
+        "* tank resonance at code %d" % code,
+        spice.corner_header(),
+        ".param code=%d" % code,
+        ".param vtune_dc={vdd/2}",
+        ".include %s/benches/circuit/tank_ac.cir" % ROOT,
+        ".control",
+    ] + hot_model_fix("xvar") + [
+        "ac lin 3001 4e9 7e9",
+        "let zim = imag(v(tank_p) - v(tank_n))",
+        "meas ac fres when zim=0 fall=1",
+        'echo "fres = $&fres"',
+        ".endc",
+        ".end",
+    ])
+    figures, _ = spice.run(deck, name, expect=["fres"])
+    return figures["fres"]
+
+
+def wake_deck(title, t_en, t_stop, saves, control):
+    """Transient of the whole macro with lo_cal in d_cosim.
+
+    The step is a sixtieth of a 6 GHz period with trap, so that the
+    integration does not slow the oscillation.
+    """
+    vvp = os.path.join(ROOT, "build", "rtl", "lo_cal.vvp")
+    if not os.path.isfile(vvp):
+        raise spice.SimulationError("missing %s: run make rtl" % vvp)
+    return "\n".join([
+        "* " + title,
+        spice.corner_header(),
+        ".include %s/spice/impetus_lo.spice" % ROOT,
+        ".param t_en=%g t_kick=%g" % (t_en, t_en),
+        '.model lo_cal_cosim d_cosim simulation="ivlng" sim_args=["%s"]' % vvp,
+        ".include %s/benches/circuit/wake.cir" % ROOT,
+        ".option method=trap",
+        ".save " + " ".join(saves),
+        ".control",
+    ] + hot_model_fix("xdut.xvar") + [
+        "tran 2.8p %g 0 2.8p" % t_stop,
+    ] + control + [".endc", ".end"])
+
+
+def word_at(figures, bits, supply_v):
+    return measure.read_word([figures[bit] for bit in bits], supply_v)
+
+
+def bit_measures(bits, at):
+    lines = []
+    for bit in bits:
+        lines.append("meas tran %s find v(%s) at=%g" % (bit, bit, at))
+        lines.append('echo "%s = $&%s"' % (bit, bit))
+    return lines
+
+
+def load_waveform(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise spice.SimulationError("no waveform in %s" % path)
+    return data[:, 0], data[:, 1]

@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# whole.py  Start-up and first count at code 8
+# ------------------------------------------------------------------------------
+
+import os
+
+from wake import (COUNT_BITS, bit_measures, load_waveform, measure,
+                  resonance, spice, supply, wake_deck, word_at)
+
+T_EN = 10e-9
+T_STOP = T_EN + 420e-9
+
+
+def main():
+    f_code8 = resonance(8, "resonance8")
+    model = measure.model_count(f_code8)
+
+    folder = spice.work_dir()
+    tank = os.path.join(folder, "tank.txt")
+    control = [
+        "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
+        "wrdata %s vtank" % tank,
+    ] + bit_measures(COUNT_BITS, T_STOP)
+    deck = wake_deck("whole macro at code 8", T_EN, T_STOP,
+                     ["v(xdut.tank_p)", "v(xdut.tank_n)"]
+                     + ["v(%s)" % bit for bit in COUNT_BITS], control)
+    figures, _ = spice.run(deck, "whole", expect=COUNT_BITS)
+
+    count = word_at(figures, COUNT_BITS, supply())
+    if count == 0:
+        raise spice.SimulationError("no window has closed by the end of the run")
+
+    time, value = load_waveform(tank)
+    startup, final = measure.startup_time(
+        time, value, T_EN, T_EN + 300e-9, T_EN + 360e-9, span=0.25e-9)
+
+    print("f8_ac_ghz = %.5f" % (f_code8 / 1e9))
+    print("count = %d" % count)
+    print("count_model = %d" % model)
+    print("count_error = %d" % abs(count - model))
+    print("startup_ns = %.3f" % (startup * 1e9))
+    print("swing_mv = %.1f" % (final * 1e3))
+
+
+if __name__ == "__main__":
+    main()

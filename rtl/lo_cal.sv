@@ -1,0 +1,177 @@
+// =============================================================================
+// lo_cal.sv  Bank code search for the LC oscillator
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module lo_cal (
+    input  logic       ref_clk,
+    input  logic       en,
+    input  logic       div_clk,
+    output logic [3:0] code,
+    output logic       hold,
+    output logic       done,
+    output logic [8:0] count
+);
+
+    localparam int         WINDOW_PERIODS = 16;
+    localparam int         PERIOD_BITS    = $clog2(WINDOW_PERIODS);
+    localparam logic [8:0] TARGET         = 9'd211;
+    localparam logic [3:0] CODE_START     = 4'b1000;
+
+    // =========================================================================
+    // Reference domain
+    // =========================================================================
+
+    logic                   ref_gated;
+    logic [1:0]             ref_sync;
+    logic                   ref_rst_n;
+    logic [PERIOD_BITS-1:0] period;
+    logic                   window;
+    logic [1:0]             finished_sync;
+    logic                   finished;
+
+    // Clock gate
+    // A plain AND is used rather than a latch cell. A rise of en while ref_clk
+    // is high clocks the domain once at an arbitrary time, which is harmless
+    // because every flop but the reset synchroniser is still held in reset.
+    assign ref_gated = ref_clk & en;
+
+    // Reset synchroniser
+    always_ff @(posedge ref_gated or negedge en)
+        if (!en) ref_sync <= '0;
+        else     ref_sync <= {ref_sync[0], 1'b1};
+
+    assign ref_rst_n = ref_sync[1];
+
+    // Window timer and done
+    // The first toggle comes one period after reset release and the timer
+    // stops once done is seen, so the window line is quiet after the search.
+    always_ff @(posedge ref_gated or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            period        <= '0;
+            window        <= 1'b0;
+            finished_sync <= '0;
+        end else begin
+            finished_sync <= {finished_sync[0], finished};
+            if (!done) begin
+                period <= period + 1'b1;
+                if (period == '0) window <= ~window;
+            end
+        end
+
+    assign done = finished_sync[1];
+    assign hold = ~done;
+
+    // =========================================================================
+    // Divided-clock domain
+    // =========================================================================
+
+    logic [1:0] div_sync;
+    logic       div_rst_n;
+    logic [2:0] window_sync;
+    logic       window_edge;
+
+    logic [1:0] low;
+    logic [6:0] high;
+    logic [6:0] high_toggle;
+    logic [6:0] ones_below;
+    logic [6:0] ones_below_next;
+
+    logic [1:0] snap_low;
+    logic [6:0] snap_high;
+    logic       snap_carry;
+
+    logic       started;
+    logic [5:0] stage;
+    logic       keep;
+    logic [3:0] trial;
+
+    // Reset synchroniser
+    always_ff @(posedge div_clk or negedge en)
+        if (!en) div_sync <= '0;
+        else     div_sync <= {div_sync[0], 1'b1};
+
+    assign div_rst_n = div_sync[1];
+
+    // Window edge detector
+    // Both edges of the window pass the same two flops, so the window seen
+    // here has the reference length to within one divided-clock period.
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            window_sync <= '0;
+            window_edge <= 1'b0;
+        end else begin
+            window_sync <= {window_sync[1:0], window};
+            window_edge <= window_sync[1] ^ window_sync[2];
+        end
+
+    // Cycle counter
+    // An upper bit toggles one cycle after the low pair wraps, from a
+    // registered toggle that already holds the carry, so no path here is more
+    // than two gates deep. ones_below is one cycle late, which is safe because
+    // the upper bits change at most once in four cycles. The edge cycle
+    // belongs to the new window, so the counter restarts at 1.
+    always_comb begin
+        ones_below_next[0] = 1'b1;
+        for (int i = 1; i < 7; i++)
+            ones_below_next[i] = ones_below_next[i-1] & high[i-1];
+    end
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            low         <= '0;
+            high        <= '0;
+            high_toggle <= '0;
+            ones_below  <= 7'b000_0001;
+        end else begin
+            low[0]      <= window_edge | ~low[0];
+            low[1]      <= ~window_edge & (low[1] ^ low[0]);
+            high        <= {7{~window_edge}} & (high ^ high_toggle);
+            high_toggle <= {7{~window_edge & low[1] & low[0]}} & ones_below;
+            ones_below  <= ones_below_next;
+        end
+
+    // Window snapshot
+    // A toggle still pending in high_toggle[0] is the wrap of the last cycle
+    // of the window, so it is added as 4 when the count is formed.
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            snap_low   <= '0;
+            snap_high  <= '0;
+            snap_carry <= 1'b0;
+        end else if (window_edge) begin
+            snap_low   <= low;
+            snap_high  <= high;
+            snap_carry <= high_toggle[0];
+        end
+
+    // Search sequencer
+    // stage[0] forms the count, stage[1] compares it, stage[2] closes the next
+    // trial bit and stage[5] opens the rejected bit. The three cycles between
+    // close and open keep the bank from passing through a lower code.
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            started  <= 1'b0;
+            stage    <= '0;
+            count    <= '0;
+            keep     <= 1'b0;
+            trial    <= CODE_START;
+            code     <= CODE_START;
+            finished <= 1'b0;
+        end else begin
+            if (window_edge) started <= 1'b1;
+            stage <= {stage[4:0], window_edge & started & ~finished};
+
+            if (stage[0]) count <= {snap_high + 7'(snap_carry), snap_low};
+            if (stage[1]) keep  <= count >= TARGET;
+            if (stage[2]) code  <= code | (trial >> 1);
+
+            if (stage[5]) begin
+                if (!keep) code <= code & ~trial;
+                trial    <= trial >> 1;
+                finished <= trial[0];
+            end
+        end
+
+endmodule
