@@ -53,5 +53,28 @@ build/logic/lo_cal_cells.spice: build/logic/lo_cal_cells.v flow/lo_cal_spice.py
 logic-test: build/rtl/lo_cal.vvp
 	tests/logic/run.sh
 
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+# pytest exits 5 when it collects nothing, which must fail here as well
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Main job: calibration at the typical corner
+# ------------------------------------------------------------------------------
+
+calibration: netlists rtl
+	signoff sim signoff/impetus_lo.toml calibration --corner tt \
+	  --out build/signoff/calibration_tt
+	$(PYTHON) benches/plot_calibration.py build/signoff/calibration_tt \
+	  build/calibration_tt.png
+
 clean:
 	rm -rf build

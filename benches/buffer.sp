@@ -52,15 +52,18 @@ XCnext_n   div_n    0  cap_cmim w=1.8u l=1.8u m=1
 * Transient and figures
 * ------------------------------------------------------------------------------
 
+* The tail mirror gate takes about 10 ns to charge from the 50 uA reference,
+* so the figures are read after 18 ns.
+
 .control
 let period = 1/5.6e9
 let maxstep = period/60
-tran $&maxstep 10n 0 $&maxstep
+tran $&maxstep 20n 0 $&maxstep
 
 let lo_diff = v(lo_p) - v(lo_n)
-meas tran lo_high max lo_diff from=8n to=10n
-meas tran lo_low  min lo_diff from=8n to=10n
-meas tran supply  avg i(Vbuffer) from=8n to=10n
+meas tran lo_high max lo_diff from=18n to=20n
+meas tran lo_low  min lo_diff from=18n to=20n
+meas tran supply  avg i(Vbuffer) from=18n to=20n
 
 let swing_mv  = 1000*(lo_high - lo_low)/2
 let buffer_ma = 1000*supply

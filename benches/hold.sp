@@ -19,16 +19,25 @@ vtune  tune_s 0 0.3
 rtune  tune_s vtune 1k
 
 * ------------------------------------------------------------------------------
-* Cell and varactor well load
+* Cell and varactor load
 * ------------------------------------------------------------------------------
+* The varactor has its own supply source, so its gate bias divider is not
+* counted in the hold figures.
+vvar   vdd_var 0 {vdd}
+vtankp tank_p  0 1.0
+vtankn tank_n  0 1.0
+
 xhold  vtune hold en enb vctrl vdd vss tune_hold
-xwell  vctrl 0 cap_cmim w=14u l=14u m=1
+xvar   tank_p tank_n vctrl en vdd_var 0 varactor
 xwire  vctrl 0 cparasitic C=5f
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(vctrl) i(vdd)
 
 .control
+altermod xvar.xc3:dsubw tlevc=1
+altermod xvar.xc4:dsubw tlevc=1
+
 tran 10p 400n 0 20p
 
 * settling after en, before hold falls at 60 ns
@@ -38,6 +47,12 @@ let error  = abs(v(vctrl) - target) * (time lt 58e-9)
 meas tran settled when error = 2e-3 cross=last
 let settle_ns = (settled - 5e-9) * 1e9
 echo "settle_ns = $&settle_ns"
+
+* A settle_ns near 53 means vctrl was still off when hold fell, and the
+* residual error tells by how much.
+meas tran residual find error at=57n
+let residual_mv = residual * 1e3
+echo "residual_mv = $&residual_mv"
 
 * held and tracking levels
 meas tran hold_v  find v(vctrl) at=50n

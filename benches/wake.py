@@ -88,7 +88,13 @@ def bit_measures(bits, at):
 
 
 def load_waveform(path):
+    """First vector of a wrdata file.
+
+    ngspice writes a time point again where a digital event falls on a
+    breakpoint, so exact repeats are dropped and the later value is kept.
+    """
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 2:
         raise spice.SimulationError("no waveform in %s" % path)
-    return data[:, 0], data[:, 1]
+    keep = np.append(np.diff(data[:, 0]) != 0, True)
+    return data[keep, 0], data[keep, 1]

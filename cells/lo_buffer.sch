@@ -43,14 +43,14 @@ C {lab_pin.sym} 320 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 320 200 0 1 {name=l12 lab=vss}
 T {W 10u: matches M1} 360 150 0 0 0.2 0.2 {}
 T {Tail mirror} -400 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.5u w=150u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.5u w=138u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=29.4p ad=28.5p ps=175.6u pd=169u}
+as=27.12p ad=26.22p ps=162.08u pd=155.48u}
 C {lab_pin.sym} 20 370 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vss}
-T {50 x M4: 2.5 mA from 50 uA} 60 350 0 0 0.2 0.2 {}
+T {46 x M4: 2.5 mA at tt when switching} 60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M4 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -67,14 +67,15 @@ C {lab_pin.sym} 580 400 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 620 430 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l24 lab=vss}
 T {sleep clamp, only leakage to hold} 660 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M7 l=0.3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M7 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {lab_pin.sym} 920 370 0 1 {name=l55 lab=ibias}
-C {lab_pin.sym} 880 400 0 0 {name=l56 lab=ibias}
+C {lab_pin.sym} 880 400 0 0 {name=l56 lab=vb}
 C {lab_pin.sym} 920 430 0 1 {name=l57 lab=reference}
 C {lab_pin.sym} 920 400 0 1 {name=l58 lab=vss}
-T {diode over M4: M4 sees the 0.15 V of M3 at ss} 960 350 0 0 0.2 0.2 {}
+T {W 0.4u: 1/25 of M1 at 50 uA, so M4 sits at the
+tail voltage at every corner} 960 350 0 0 0.2 0.2 {}
 T {Input coupling} -400 540 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l25 lab=in_p}

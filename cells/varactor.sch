@@ -7,7 +7,8 @@ E {}
 T {varactor  AC-coupled accumulation MOS varactor for fine tuning} -200 -700 0 0 0.4 0.4 {}
 T {The tank common mode sits near 1.0 V at tt, high on the flat top of the C-V curve, so the
 gates are AC-coupled and biased at vdd/3. vctrl at vdd/2 then lies on the slope with about one
-band step of reach on each side (DR-4, DR-6). The divider is switched off in sleep.} -200 -640 0 0 0.25 0.25 {}
+band step of reach on each side (DR-4, DR-6). The divider is switched off at its top in sleep,
+so the gates rest at vss and rise only 0.4 V at enable.} -200 -640 0 0 0.25 0.25 {}
 
 C {iopin.sym} -150 -450 0 0 {name=p1 lab=tank_p}
 C {iopin.sym} -150 -420 0 0 {name=p2 lab=tank_n}
@@ -41,32 +42,49 @@ C {lab_pin.sym} 1140 0 0 1 {name=l11 lab=gate_p}
 C {lab_pin.sym} 1100 30 0 0 {name=l12 lab=vss}
 T {second cell for 2 band steps of range} 1160 30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=0.5u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l13 lab=gate_p}
 C {lab_pin.sym} 0 330 0 0 {name=l14 lab=gate_bias}
-T {4.3k: 2 % tank Q loss, gate settles in 30 ns} 30 300 0 0 0.2 0.2 {}
+T {2.0k: 5 % tank Q loss, gate settles in 10 ns} 30 300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R2 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R2 w=0.5u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l15 lab=gate_n}
 C {lab_pin.sym} 300 330 0 0 {name=l16 lab=gate_bias}
 
 C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R3 w=1u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 270 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 600 270 0 0 {name=l17 lab=divider}
 C {lab_pin.sym} 600 330 0 0 {name=l18 lab=gate_bias}
 T {4.2k over 2.1k: vdd/3, 190 uA} 630 300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l19 lab=gate_bias}
-C {lab_pin.sym} 900 330 0 0 {name=l20 lab=divider}
+C {lab_pin.sym} 900 330 0 0 {name=l20 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 1220 270 0 1 {name=l21 lab=divider}
-C {lab_pin.sym} 1180 300 0 0 {name=l22 lab=en}
-C {lab_pin.sym} 1220 330 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l24 lab=vss}
-T {sleep switch, 60 ohm against 2.1k} 1250 340 0 0 0.2 0.2 {}
+as=2.72p ad=1.52p ps=17.4u pd=8.76u}
+C {lab_pin.sym} 1220 330 0 1 {name=l21 lab=divider}
+C {lab_pin.sym} 1180 300 0 0 {name=l22 lab=en_n}
+C {lab_pin.sym} 1220 270 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1220 300 0 1 {name=l24 lab=vdd}
+T {top switch, 150 ohm against 4.2k} 1250 340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1220 630 0 1 {name=l35 lab=en_n}
+C {lab_pin.sym} 1180 600 0 0 {name=l36 lab=en}
+C {lab_pin.sym} 1220 570 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1220 600 0 1 {name=l38 lab=vdd}
+T {local enable inverter} 1250 640 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1220 770 0 1 {name=l39 lab=en_n}
+C {lab_pin.sym} 1180 800 0 0 {name=l40 lab=en}
+C {lab_pin.sym} 1220 830 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1220 800 0 1 {name=l42 lab=vss}
 
 C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l25 lab=gate_p}

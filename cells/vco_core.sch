@@ -7,12 +7,14 @@ E {}
 T {vco_core  Complementary cross-coupled core with AC-coupled PMOS pair} -200 -700 0 0 0.4 0.4 {}
 T {NMOS pair DC cross-coupled over the tail. PMOS gates AC-coupled and biased from the sensed
 tank common mode less a shift, because both gate drops and a 150 mV tail do not fit 1.08 V at
-the slow corner (DR-7). The shift current tracks the tail, so the tank common mode is low
-impedance and settles within a few ns of enable.} -200 -640 0 0 0.25 0.25 {}
+the slow corner (DR-7). The shift current is mirrored from the iref diode (nref), so the shift
+holds near 0.3 V at every corner, and the tank common mode is low impedance and settles
+within a few ns of enable.} -200 -640 0 0 0.25 0.25 {}
 
 C {iopin.sym} -150 -450 0 0 {name=p1 lab=tank_p}
 C {iopin.sym} -150 -420 0 0 {name=p2 lab=tank_n}
 C {ipin.sym} -150 -390 0 0 {name=p3 lab=nbias}
+C {ipin.sym} -150 -375 0 0 {name=p6 lab=nref}
 C {iopin.sym} -150 -360 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -150 -330 0 0 {name=p5 lab=vss}
 
@@ -61,14 +63,14 @@ C {lab_pin.sym} 170 280 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 170 250 0 1 {name=l20 lab=vss}
 T {tail 3 mA, 10x the bias diode; Vdsat 0.13 V at slow} 200 290 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M6 l=0.36u w=22u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M6 l=0.36u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.48p ad=4.18p ps=45.4u pd=22.8u}
+as=3.4p ad=1.9p ps=21.4u pd=10.8u}
 C {lab_pin.sym} 620 220 0 1 {name=l21 lab=cm}
-C {lab_pin.sym} 580 250 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} 580 250 0 0 {name=l22 lab=nref}
 C {lab_pin.sym} 620 280 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l24 lab=vss}
-T {shift sink 140 uA: cm 0.38 V below the tank} 650 290 0 0 0.2 0.2 {}
+T {2.5x the iref diode: 125 uA, cm 0.3 V below the tank} 650 290 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l25 lab=tank_n}

@@ -1,0 +1,144 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Faults found in the plan and their coverage
+.. ----------------------------------------------------------------------------
+
+=====================================
+impetus-lo design review record
+=====================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below names the case that fails, its
+severity, the fix that the plan or the design took, and the test or run that
+covers it. A run named as "to come" belongs to a part that is not built yet and
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Sleep at tt, 85 C, ref_clk running: a synchroniser and a clock gate
+       clocked at 50 MHz draw about 2.5 uA from their clock pins alone.
+     - fatal
+     - ref_clk enters lo_cal through one AND gate with en, and both
+       synchronisers are held clear while en is low.
+     - sleep_current row (bench current, logic as kit cells, 85 C)
+   * - DR-2
+     - The first window's count is registered after 340 ns, so a bench that
+       stops there has no count.
+     - serious
+     - The whole bench runs 420 ns after en.
+     - count row (bench whole)
+   * - DR-3
+     - One count is 0.47 %, while large-signal terms and gear at T/40 move the
+       transient frequency by up to 1 %.
+     - serious
+     - trap at T/60 in every oscillating bench. The Groszkowski and
+       swing-averaged terms belong to the model.
+     - count row; bench step_check (T/60 against T/120); model_agreement
+       row to come with the model
+   * - DR-4
+     - The svaricap's C ratio near 1.45 gives 18 fF of range from 40 fF, less
+       than one 27 fF step.
+     - fatal
+     - Two Nx = 10 svaricap cells, AC-coupled through 2.4 pF MIMs, give two
+       steps of range.
+     - band_overlap rows (bench tuning, with mismatch); bench varactor_cv
+   * - DR-5
+     - Pairs at gm/Id 15 to 18 hold up to 440 fF, so code 0 cannot reach
+       5.95 GHz.
+     - fatal
+     - L = 1.0 nH, 80 um NMOS and 120 um PMOS pairs at 3 mA.
+     - cover_high row (bench tuning); core_capacitance row (bench vco)
+   * - DR-6
+     - With vdd/2 on the flat top of the C-V curve, the loop cannot reach
+       5.3 GHz downward after a search.
+     - serious
+     - Target 211, and the varactor gates are biased at vdd/3 so that
+       vdd/2 on the well lies on the slope.
+     - reach_up and reach_down rows (bench tuning)
+   * - DR-7
+     - At ss, 1.08 V, -40 C both gate drops need 1.05 to 1.2 V against the
+       0.93 V above a 150 mV tail.
+     - fatal, confirmed
+     - The first vco_core run measured 0.65 V plus 0.69 V at 1.5 mA. The
+       PMOS pair is AC-coupled and biased from the sensed tank common mode
+       less a shift, so the PMOS needs only its saturation voltage.
+     - tail_headroom row (bench vco, slow corner)
+   * - DR-8
+     - A 1 pF mirror gate charged by 50 uA takes 11 ns, after the kick has
+       decayed.
+     - serious
+     - The tail gate has its own diode fed 300 uA, so it charges within 3 ns
+       without a boost pulse.
+     - startup rows (bench whole); bench bias_timing
+   * - DR-9
+     - No divided clock leaves done rising on code 8, and a 10 ns en pulse
+       can be missed.
+     - serious
+     - en clears both domains asynchronously with synchronised release, and
+       done waits for the divided-clock domain's fourth decision.
+     - directed Icarus test (tests/logic), cases "no divided clock" and
+       "restart"; search_time row to come with the model
+   * - DR-10
+     - A synchronous 9-bit increment misses 750 MHz at the slow corner.
+     - serious
+     - A 2-bit full-rate counter with the upper bits on its registered carry.
+     - flow_setup row to come with the flow
+   * - DR-11
+     - The 1.6 us calibration transient at gear T/120 takes 30 to 45 minutes,
+       and faults on it rerun every corner.
+     - serious
+     - trap at T/60, the calibration bench listed first, faults aimed at the
+       tuning bench.
+     - CI wall time in the README
+   * - DR-12
+     - A newly set bit conducts only after its nodes discharge, so the bank
+       passes through code 0 on 8 to 4.
+     - minor
+     - lo_cal closes a new bit before it opens the old one.
+     - directed Icarus test case "code order"; bench bank_step (fast corner)
+   * - DR-13
+     - A rejected trial biases the next count low by up to 0.16, so the
+       residual can reach 1.05 steps.
+     - minor
+     - Target 211.
+     - directed Icarus test case "boundary"; search_residual row to come
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan raised two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-14
+     - At 85 C in sleep the TSPC stages keep a node whose pull-up and pull-down
+       are both off, which drifts to mid-supply and draws tens of uA in the
+       next gate.
+     - serious
+     - en forces the cml2cmos output low through a NAND and forces every
+       TSPC node to a rail. Sleep current is taken from the settled state.
+     - bench divider (sleep from both divider states, 85 C); sleep_current row
+   * - DR-15
+     - iref arriving 100 ns after en at the fast corner makes the first
+       window read low, and the search ends two steps off with done high.
+     - serious
+     - iref must settle 10 ns before en rises and may stay until after en
+       falls. tail_bias sinks iref to vss while en is low.
+     - benches whole, calibration and current apply this sequence

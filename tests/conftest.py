@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# conftest.py  Puts the project's Python package on the path
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))

@@ -31,3 +31,13 @@ The clocks are AC-coupled by 38 fF cap_cmim onto internal nodes, biased through
 
 The divider divides 4.5 and 6.2 GHz at tt, slow (-40 C, 85 C) and fast
 (-40 C, 85 C), driven by lo_buffer as in the prescaler testbench.
+
+## 5 Smaller clock capacitors
+
+To unload lo_buffer, C11 and C12 were cut from 5 x 5 um to 4 x 4 um and to
+3.5 x 3.5 um in a scratch copy. The buffer gained 8 and 12 mV at slow, 85 C,
+but the prescaler testbench gave ratio_4g5 = 1.00 at fast, 85 C for both sizes
+(and 1.73 at tt for the smaller one). With less clock swing the clock devices no
+longer turn off, so both latches stay partly transparent and the loop follows
+the input. The capacitors stay at 5 x 5 um. The cell draws 1.44 to 1.91 mA over
+the corners, inside its 2.0 mA budget.

@@ -27,3 +27,53 @@ at about the Vds of the tail. The pair was widened to 10 um, which is the most
 that the 10 fF input budget allows with 97 fF coupling capacitors, and the loads
 were raised to 346 ohm. The slow corner then gives 495 mV at -40 C and 417 mV at
 85 C.
+
+## 4 Tail current over budget
+
+The buffer drew 2.81 mA at tt (27 C) against its 2.5 mA budget and left 17 mV
+over the 400 mV row at slow, 85 C. The diode M7 set the reference drain at the
+gate voltage less one Vgs, which is below the tail at tt and fast, so the tail
+ran 12 % high there. The figures were also read at 8 to 10 ns, before the
+0.6 pF mirror gate had charged from 50 uA, so they understated the current.
+The testbench now reads them at 18 to 20 ns.
+
+M7 is now a replica of the pair (0.4 um, 1/25 of M1 at 50 uA) with its gate on
+vb, so M4 works at the tail voltage. The mirror was cut to 46 fingers, because
+the tail draws more than its DC ratio while the pair switches.
+
+The following attempts were run at slow, 85 C with the 18 to 20 ns window
+(original cell: 420.9 mV, 2.26 mA).
+
+| Attempt | swing_mv | Note |
+|---|---|---|
+| Replica M7, 50 fingers | 428.3 | tt 2.72 mA |
+| Mirror doubled to 300 um, 6 um reference | 428.1 | tail current unchanged |
+| Loads raised to 400 ohm (l = 2.9 um) | 425.7 | output pole too low |
+| 54 fingers | 428.5 | tail at 0.10 V, no more current |
+| 56 fingers, loads 320 ohm | 424.4 | |
+| div_cml clock capacitors 38 fF to 19 fF | 440.1 | div_cml stops dividing at fast, 85 C (ratio 1.00) |
+| Replica M7, 46 fingers (kept) | 427.9 | tt 2.54 mA |
+
+At slow, 85 C the tail sits near 0.10 V, because the pair needs about 0.93 V of
+Vgs under the 1.03 V gate bias. More tail current therefore buys no swing, and
+the 10 fF input budget stops a wider pair. The output pole (about 76 fF and
+290 ohm a side, half of it from div_cml) limits a larger load resistor.
+
+## 5 Result
+
+The buffer testbench gives the figures below (`signoff sim
+signoff/impetus_lo.toml buffer --corner CORNER`, 18 to 20 ns).
+
+| Corner | swing_mv | buffer_ma |
+|---|---|---|
+| slow, -40 C | 505.6 | 2.68 |
+| slow, 85 C | 427.9 | 2.50 |
+| tt, -40 C | 490.3 | 2.51 |
+| tt, 27 C | 458.9 | 2.54 |
+| tt, 85 C | 425.4 | 2.58 |
+| fast, -40 C | 469.0 | 2.53 |
+| fast, 85 C | 407.3 | 2.57 |
+
+The margin on the row is 28 mV, short of 30 mV. A further gain needs a
+smaller clock input on div_cml that still divides at fast, 85 C, or more gate
+drive than the input budget allows.

@@ -38,3 +38,40 @@ also longer when cold (about 8 ns), and its end leaves a 5 mV step that the
 10 kohm divider removes in about 5 ns. The slow corner settles in 17.0 ns. The
 next attempt will balance the leg switch resistance at the slow corner and
 shorten the pulse there.
+
+## 5 Varactor load
+
+The 0.3 pF stand-in in the hold testbench was replaced by the varactor cell
+itself (tank nodes held at 1.0 V by sources, varactor on its own supply source).
+The cell was not changed. vctrl then misses 2 mV by about 100 mV when hold falls
+55 ns after en, at every corner.
+
+| Corner | settle_ns | residual_mv at 52 ns after en | hold_v (V) | divider_ua |
+|---|---|---|---|---|
+| tt, 27 C | not settled | 104.5 | 0.465 | 39.4 |
+| tt, 85 C | not settled | 103.9 | 0.466 | 38.9 |
+| slow | not settled | 107.2 | 0.408 | 32.9 |
+| fast | not settled | 94.0 | 0.532 | 46.7 |
+
+The cause lies in the varactor, not in the divider. In sleep its gate bias node
+rests at vdd, and at en the gates fall to vdd/3 through 4.3 kohm and 2.4 pF with
+a time constant near 25 ns. The gate-to-well capacitance (about 0.8 pF for the two
+devices) couples this slope into vctrl. The well step itself also kicks the
+AC-coupled gates, which then relax with the same time constant.
+
+An ideal vdd/2 source behind a resistor, switched at en, was run in place of the
+cell at tt to find the drive that the load needs.
+
+| Source resistance | settle_ns, varactor enabled with en | settle_ns, varactor enabled beforehand |
+|---|---|---|
+| 10 kohm | 143 | 110 |
+| 1 kohm | 72 | 29 |
+| 300 ohm | 46 | 3.4 |
+| 100 ohm | 23 | 1.0 |
+
+Even 100 ohm, about 3 mA in a divider, misses 10 ns while the gates slew, so no
+divider near 30 uA can meet the requirement with this varactor. The gate bias of
+the varactor must be at its working value when en rises (a sleep state near vdd/3
+or a short low-impedance precharge of the gate nodes). The second column shows
+that the divider then still needs about 500 ohm for the first 10 ns, which a
+longer boost pulse can supply.
