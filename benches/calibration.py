@@ -18,15 +18,17 @@ FINAL_SPAN = 30e-9
 def main():
     folder = spice.work_dir()
     waves = os.path.join(folder, "calibration.txt")
+    # linearize makes a new plot, so every measure comes before it
     control = [
         "meas tran t_done when v(done)=%g rise=1" % (supply() / 2),
         'echo "t_done = $&t_done"',
+    ] + bit_measures(CODE_BITS + COUNT_BITS, T_STOP) + [
         "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
-        "let vcode = 8*(v(code3) gt 0.6) + 4*(v(code2) gt 0.6)"
-        " + 2*(v(code1) gt 0.6) + (v(code0) gt 0.6)",
+        "let vcode = 8*(v(code3) gt %g) + 4*(v(code2) gt %g)"
+        " + 2*(v(code1) gt %g) + (v(code0) gt %g)" % ((supply() / 2,) * 4),
         "linearize vtank vcode v(done)",
         "wrdata %s vtank vcode v(done)" % waves,
-    ] + bit_measures(CODE_BITS + COUNT_BITS, T_STOP)
+    ]
     deck = wake_deck("whole macro calibrating", T_EN, T_STOP,
                      ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(done)"]
                      + ["v(%s)" % bit for bit in CODE_BITS + COUNT_BITS],

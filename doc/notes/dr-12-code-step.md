@@ -14,19 +14,19 @@ placed the fault.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| f_code8_ghz | 5.3883 | mean from 20 ns to 31 ns |
-| f_code4_ghz | 5.7516 | mean from 65 ns to 75 ns |
-| f_between_max_ghz | 5.3869 | highest period between the edges, bit 2 set first |
-| f_max_ghz | 5.7517 | highest period after the first edge, bit 2 set first |
-| overshoot_pct | 0.002 | f_max_ghz above f_code4_ghz |
-| settle_ns | 8.53 | last edge to within 0.2 % of f_code4_ghz |
-| f_between_clear_first_ghz | 6.1716 | highest period between the edges, bit 3 cleared first |
-| f_max_clear_first_ghz | 6.1744 | highest period after the first edge, bit 3 cleared first |
+| f_code8_ghz | 5.4288 | mean from 20 ns to 31 ns |
+| f_code4_ghz | 5.7890 | mean from 65 ns to 75 ns |
+| f_between_max_ghz | 5.4281 | highest period between the edges, bit 2 set first |
+| f_max_ghz | 5.7890 | highest period after the first edge, bit 2 set first |
+| overshoot_pct | 0.001 | f_max_ghz above f_code4_ghz |
+| settle_ns | 8.03 | last edge to within 0.2 % of f_code4_ghz |
+| f_between_clear_first_ghz | 6.2036 | highest period between the edges, bit 3 cleared first |
+| f_max_clear_first_ghz | 6.2045 | highest period after the first edge, bit 3 cleared first |
 
 ## 2 Assessment
 
 With the new bit set first, the tank passes through code 12 and never runs
 above its final code-4 frequency, so the counter cannot see a code-0 excursion.
-With the old bit cleared first, the tank reaches 6.17 GHz within the 4.5 ns
+With the old bit cleared first, the tank reaches 6.20 GHz within the 4.5 ns
 before bit 2 closes, which reproduces the glitch that the review found (code 0
 is near 6.4 GHz at this corner). lo_cal must keep the set-before-clear order.

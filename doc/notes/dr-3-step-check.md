@@ -12,8 +12,8 @@ The following table lists the figures at tt.
 
 | Figure | tt |
 |---|---|
-| f_t60_ghz | 5.3077 |
-| f_t120_ghz | 5.3111 |
+| f_t60_ghz | 5.3221 |
+| f_t120_ghz | 5.3256 |
 | step_error_pct | 0.065 |
 
 ## 2 Assessment
