@@ -22,7 +22,7 @@ def main():
     control = [
         "meas tran t_done when v(done)=%g rise=1" % (supply() / 2),
         'echo "t_done = $&t_done"',
-    ] + bit_measures(CODE_BITS + COUNT_BITS, T_STOP) + [
+    ] + bit_measures(CODE_BITS + COUNT_BITS, T_STOP) + undefined_time() + [
         "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
         "let vcode = 8*(v(code3) gt %g) + 4*(v(code2) gt %g)"
         " + 2*(v(code1) gt %g) + (v(code0) gt %g)" % ((supply() / 2,) * 4),
@@ -33,7 +33,7 @@ def main():
                      ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(done)"]
                      + ["v(%s)" % bit for bit in CODE_BITS + COUNT_BITS],
                      control)
-    figures, _ = spice.run(deck, "calibration", expect=["t_done"] + CODE_BITS)
+    figures, _ = spice.run(deck, "calibration", expect=["t_done", "code_undefined_ns"] + CODE_BITS)
 
     settle = figures["t_done"] - T_EN
     code = word_at(figures, CODE_BITS, supply())
@@ -58,6 +58,18 @@ def main():
     print("f_neighbour_ac_ghz = %.5f" % (f_neighbour / 1e9))
     print("step_mhz = %.2f" % (abs(f_code - f_neighbour) / 1e6))
     print("residual_steps = %.4f" % residual)
+    print("code_undefined_ns = %.3f" % figures["code_undefined_ns"])
+
+
+def undefined_time():
+    """Time that the code lines spend between 30 % and 70 % of vddd."""
+    low, high = 0.3 * supply(), 0.7 * supply()
+    terms = " + ".join("(v(%s) gt %g)*(v(%s) lt %g)" % (bit, low, bit, high)
+                       for bit in CODE_BITS)
+    return ["let undefined = " + terms,
+            "meas tran code_undefined integ undefined from=0 to=%g" % T_STOP,
+            "let code_undefined_ns = code_undefined*1e9",
+            'echo "code_undefined_ns = $&code_undefined_ns"']
 
 
 def load_waveform_columns(path):

@@ -80,10 +80,15 @@ def word_at(figures, bits, supply_v):
 
 
 def bit_measures(bits, at):
+    """Bit levels at one time, printed under the bit's name.
+
+    A measure named as a node would shadow v(node) in later expressions,
+    so each measure carries a prefix.
+    """
     lines = []
     for bit in bits:
-        lines.append("meas tran %s find v(%s) at=%g" % (bit, bit, at))
-        lines.append('echo "%s = $&%s"' % (bit, bit))
+        lines.append("meas tran level_%s find v(%s) at=%g" % (bit, bit, at))
+        lines.append('echo "%s = $&level_%s"' % (bit, bit))
     return lines
 
 
