@@ -53,33 +53,15 @@ xcal   ref_clk en div8 code3 code2 code1 code0 hold done
 .option method=trap
 
 .control
-* The kit's svaricap well diode returns NaN at 55 C and above unless its
-* junction potential is held constant (tlevc=1).
-altermod xdut.xvar.xc3:dsubw tlevc=1
-altermod xdut.xvar.xc4:dsubw tlevc=1
-
-* ------------------------------------------------------------------------------
-* Active: enabled, oscillating and counting
-* ------------------------------------------------------------------------------
-* The active row is judged at 27 C alone, and this part costs most of the
-* run with the logic as kit cells, so it is left out of the hot runs.
-let case_temp = @rlf[temp]
-if case_temp < 50
-  * trap at a sixtieth of the code-0 period (about 6.2 GHz)
-  tran 2.7p 120n 0 2.7p
-  meas tran active_vdd  avg i(vsup)  from=70n to=120n
-  meas tran active_vddd avg i(vsupd) from=70n to=120n
-  let active_ma = -(active_vdd + active_vddd)*1e3
-  echo "active_ma = $&active_ma"
-  destroy
-end
-
 * ------------------------------------------------------------------------------
 * Sleep: en low, iref off, ref_clk running
 * ------------------------------------------------------------------------------
-* A reset drops the altermod lines, so they are set again.
 alterparam sleep = 1
 reset
+
+* The kit's svaricap well diode returns NaN at 55 C and above unless its
+* junction potential is held constant (tlevc=1). A reset drops this, so it
+* is set again before each run.
 altermod xdut.xvar.xc3:dsubw tlevc=1
 altermod xdut.xvar.xc4:dsubw tlevc=1
 
@@ -88,5 +70,26 @@ meas tran sleep_vdd  avg i(vsup)  from=200n to=300n
 meas tran sleep_vddd avg i(vsupd) from=200n to=300n
 let sleep_ua = -(sleep_vdd + sleep_vddd)*1e6
 echo "sleep_ua = $&sleep_ua"
+
+* ------------------------------------------------------------------------------
+* Active: enabled, oscillating and counting
+* ------------------------------------------------------------------------------
+* The active row is judged at 27 C alone, and this part costs most of the
+* run with the logic as kit cells, so it is left out of the hot runs. An
+* instance reports its temperature only after an analysis.
+let case_temp = @rlf[temp]
+if case_temp < 50
+  alterparam sleep = 0
+  reset
+  altermod xdut.xvar.xc3:dsubw tlevc=1
+  altermod xdut.xvar.xc4:dsubw tlevc=1
+
+  * trap at a sixtieth of the code-0 period (about 6.2 GHz)
+  tran 2.7p 120n 0 2.7p
+  meas tran active_vdd  avg i(vsup)  from=70n to=120n
+  meas tran active_vddd avg i(vsupd) from=70n to=120n
+  let active_ma = -(active_vdd + active_vddd)*1e3
+  echo "active_ma = $&active_ma"
+end
 .endc
 .end

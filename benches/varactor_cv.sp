@@ -13,7 +13,7 @@ rbuf   ib_buf 0 10k
 rdiv   ib_div 0 10k
 rc2c   ib_c2c 0 20k
 xind   tank_p tank_n ind_tank
-xcore  tank_p tank_n nbias iref vdd 0 vco_core
+xcore  tank_p tank_n nbias iref en vdd 0 vco_core
 
 * ------------------------------------------------------------------------------
 * Varactor alone

@@ -11,7 +11,7 @@ xbias iref en enb nbias ib_buf ib_div ib_c2c vdd 0 tail_bias
 rbuf  ib_buf 0 10k
 rdiv  ib_div 0 10k
 rc2c  ib_c2c 0 20k
-xcore tank_p tank_n nbias iref vdd 0 vco_core
+xcore tank_p tank_n nbias iref en vdd 0 vco_core
 
 * holds the balanced point and drives the pairs differentially
 vdiff tank_p tank_n dc 0 ac 1
@@ -20,8 +20,8 @@ vdiff tank_p tank_n dc 0 ac 1
 op
 let vtail   = v(xcore.tail)
 let vgs_n   = v(tank_p) - v(xcore.tail)
-let vsg_p   = v(vdd) - v(xcore.gate_p)
-let vsd_p   = v(vdd) - v(tank_p)
+let vsg_p   = v(xcore.vcore) - v(xcore.gate_p)
+let vsd_p   = v(xcore.vcore) - v(tank_p)
 let vdsat   = @n.xcore.xm5.nsg13_lv_nmos[vdss]
 let margin  = (vtail - vdsat)*1000
 let icore   = @n.xcore.xm5.nsg13_lv_nmos[ids]*1000

@@ -95,21 +95,22 @@ C {lab_pin.sym} 900 630 0 1 {name=l32 lab=gn}
 T {7.8 kohm: matches R3} 940 550 0 0 0.2 0.2 {}
 T {Gate bias divider} -400 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R5 w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 0 770 0 1 {name=l33 lab=divider}
 C {lab_pin.sym} 0 830 0 1 {name=l34 lab=vb}
-T {1.2 kohm: vb near 0.96 vdd} 40 750 0 0 0.2 0.2 {}
+T {1.2 kohm: vb near 0.95 vdd} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=R6 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 1 {name=l35 lab=vb}
-C {lab_pin.sym} 300 830 0 1 {name=l36 lab=divider}
+C {lab_pin.sym} 300 830 0 1 {name=l36 lab=vss}
 T {26 kohm: divider near 45 uA} 340 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 770 0 1 {name=l37 lab=divider}
-C {lab_pin.sym} 580 800 0 0 {name=l38 lab=en}
-C {lab_pin.sym} 620 830 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 620 800 0 1 {name=l40 lab=vss}
-T {opens the divider in sleep} 660 750 0 0 0.2 0.2 {}
+as=2.72p ad=1.52p ps=17.4u pd=8.76u}
+C {lab_pin.sym} 620 830 0 1 {name=l37 lab=divider}
+C {lab_pin.sym} 580 800 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 620 770 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 620 800 0 1 {name=l40 lab=vdd}
+T {top switch, 120 ohm: in sleep vb falls to vss, so the pair
+and the tail are both off and the tail leakage stops} 660 750 0 0 0.2 0.2 {}
 T {Wire loads} -400 940 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=l41 lab=gp}

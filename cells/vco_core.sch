@@ -15,6 +15,7 @@ C {iopin.sym} -150 -450 0 0 {name=p1 lab=tank_p}
 C {iopin.sym} -150 -420 0 0 {name=p2 lab=tank_n}
 C {ipin.sym} -150 -390 0 0 {name=p3 lab=nbias}
 C {ipin.sym} -150 -375 0 0 {name=p6 lab=nref}
+C {ipin.sym} -150 -368 0 0 {name=p7 lab=en}
 C {iopin.sym} -150 -360 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -150 -330 0 0 {name=p5 lab=vss}
 
@@ -41,7 +42,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=24.6p ad=22.8p ps=140u pd=128u}
 C {lab_pin.sym} 20 -220 0 1 {name=l9 lab=tank_p}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=gate_p}
-C {lab_pin.sym} 20 -280 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 20 -280 0 1 {name=l11 lab=vcore}
 C {lab_pin.sym} 20 -250 0 1 {name=l12 lab=vdd}
 T {120u/0.13: gm near NMOS pair with 0.2 V Vsd} 50 -210 0 0 0.2 0.2 {}
 
@@ -50,7 +51,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=24.6p ad=22.8p ps=140u pd=128u}
 C {lab_pin.sym} 320 -220 0 1 {name=l13 lab=tank_n}
 C {lab_pin.sym} 280 -250 0 0 {name=l14 lab=gate_n}
-C {lab_pin.sym} 320 -280 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 320 -280 0 1 {name=l15 lab=vcore}
 C {lab_pin.sym} 320 -250 0 1 {name=l16 lab=vdd}
 T {matched to M3} 350 -210 0 0 0.2 0.2 {}
 
@@ -63,14 +64,14 @@ C {lab_pin.sym} 170 280 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 170 250 0 1 {name=l20 lab=vss}
 T {tail 3 mA, 10x the bias diode; Vdsat 0.13 V at slow} 200 290 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M6 l=0.36u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M6 l=0.36u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.9p ps=21.4u pd=10.8u}
+as=3.74p ad=2.09p ps=23.4u pd=11.8u}
 C {lab_pin.sym} 620 220 0 1 {name=l21 lab=cm}
 C {lab_pin.sym} 580 250 0 0 {name=l22 lab=nref}
 C {lab_pin.sym} 620 280 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l24 lab=vss}
-T {2.5x the iref diode: 125 uA, cm 0.3 V below the tank} 650 290 0 0 0.2 0.2 {}
+T {2.75x the iref diode: 140 uA, cm 0.35 V below the tank} 650 290 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l25 lab=tank_n}
@@ -98,6 +99,33 @@ T {5.1k: common-mode sense, 10k differential load} 1030 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -100 0 0 {name=R4 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -130 0 0 {name=l35 lab=tank_n}
 C {lab_pin.sym} 1200 -70 0 0 {name=l36 lab=cm}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M7 l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=77.2p ad=76p ps=440u pd=430u}
+C {lab_pin.sym} 320 -470 0 1 {name=l47 lab=vcore}
+C {lab_pin.sym} 280 -500 0 0 {name=l48 lab=en_n}
+C {lab_pin.sym} 320 -530 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 320 -500 0 1 {name=l50 lab=vdd}
+T {header, 400u: 12 mV at 4 mA. Off in sleep, so the
+pair and tail stack has no path to vdd (sleep current)} 350 -560 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 720 -470 0 1 {name=l51 lab=en_n}
+C {lab_pin.sym} 680 -500 0 0 {name=l52 lab=en}
+C {lab_pin.sym} 720 -530 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 720 -500 0 1 {name=l54 lab=vdd}
+T {header driver, 4u: 0.5 pF gate in 0.3 ns} 750 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -500 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1020 -530 0 1 {name=l55 lab=en_n}
+C {lab_pin.sym} 980 -500 0 0 {name=l56 lab=en}
+C {lab_pin.sym} 1020 -470 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1020 -500 0 1 {name=l58 lab=vss}
 
 C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l37 lab=tank_p}
