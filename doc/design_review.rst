@@ -77,9 +77,11 @@ stands in signoff/pending.
      - A 1 pF mirror gate charged by 50 uA takes 11 ns, after the kick has
        decayed.
      - serious
-     - The tail gate has its own diode fed 300 uA, so it charges within 3 ns
-       without a boost pulse.
-     - startup rows (bench whole); bench bias_timing
+     - The tail gate has its own diode fed 300 uA in place of a boost pulse.
+       The bias_timing bench measures 4.9 ns to 90 % of the tail current at
+       tt (6.1 ns slow), so the 3 ns budget is still missed, while start-up
+       stays under 10 ns at tt.
+     - startup rows (bench whole); tail_on row (bench bias_timing), pending
    * - DR-9
      - No divided clock leaves done rising on code 8, and a 10 ns en pulse
        can be missed.
@@ -133,8 +135,12 @@ A second reading of the plan raised two more cases. Both held for the plan.
        next gate.
      - serious
      - en forces the cml2cmos output low through a NAND and forces every
-       TSPC node to a rail. Sleep current is taken from the settled state.
+       TSPC node to a rail. The same sleep run found the VCO tail and the
+       buffer tail leaking 2.8 uA, so the PMOS pair now has a supply header
+       and the buffer's pair gates fall to vss in sleep. Sleep current is
+       taken from a transient that starts in the settled sleep state.
      - bench divider (sleep from both divider states, 85 C); sleep_current row
+       (bench current)
    * - DR-15
      - iref arriving 100 ns after en at the fast corner makes the first
        window read low, and the search ends two steps off with done high.

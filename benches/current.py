@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------------
+# current.py  Active and sleep supply current of the macro
+# ------------------------------------------------------------------------------
+
+import os
+
+from wake import ROOT, hot_model_fix, spice, supply, wake_deck
+
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                         "libs.ref", "sg13g2_stdcell", "spice",
+                         "sg13g2_stdcell.spice")
+LOGIC = os.path.join(ROOT, "build", "logic", "lo_cal_cells.spice")
+
+T_EN = 10e-9
+WINDOW = (70e-9, 120e-9)
+
+
+def includes():
+    for path in (KIT_CELLS, LOGIC):
+        if not os.path.isfile(path):
+            raise spice.SimulationError("missing %s (make rtl)" % path)
+    return [".include %s" % KIT_CELLS,
+            ".include %s/spice/impetus_lo.spice" % ROOT,
+            ".include %s" % LOGIC]
+
+
+def sleep_current():
+    """Settled sleep with en low, iref off and ref_clk running."""
+    deck = "\n".join(
+        ["* sleep current", spice.corner_header()] + includes()
+        + [".include %s/benches/circuit/sleep.cir" % ROOT,
+           ".option method=trap", ".control"]
+        + hot_model_fix("xdut.xvar")
+        + ["tran 20p 300n 0 50p",
+           "meas tran sleep_vdd  avg i(vsup)  from=200n to=300n",
+           "meas tran sleep_vddd avg i(vsupd) from=200n to=300n",
+           "let sleep_ua = -(sleep_vdd + sleep_vddd)*1e6",
+           'echo "sleep_ua = $&sleep_ua"', ".endc", ".end"])
+    figures, _ = spice.run(deck, "sleep", expect=["sleep_ua"])
+    return figures["sleep_ua"]
+
+
+def analog_current():
+    """Analog blocks and drivers while counting, lo_cal as RTL.
+
+    Returns the supply current in mA and the divided-clock frequency.
+    """
+    start, stop = WINDOW
+    half = supply() / 2
+    control = [
+        "meas tran active_vdd  avg i(vsup)  from=%g to=%g" % (start, stop),
+        "meas tran active_vddd avg i(vsupd) from=%g to=%g" % (start, stop),
+        "let analog_ma = -(active_vdd + active_vddd)*1e3",
+        'echo "analog_ma = $&analog_ma"',
+        "meas tran first_edge when v(div8)=%g rise=1 from=%g" % (half, start),
+        "meas tran last_edge when v(div8)=%g rise=31 from=%g" % (half, start),
+        "let div_hz = 30/(last_edge - first_edge)",
+        'echo "div_hz = $&div_hz"',
+    ]
+    deck = wake_deck("whole macro counting", T_EN, stop,
+                     ["i(vsup)", "i(vsupd)", "v(div8)"], control)
+    deck = deck.replace(spice.corner_header(),
+                        spice.corner_header() + "\n.include %s\n" % KIT_CELLS, 1)
+    figures, _ = spice.run(deck, "active", expect=["analog_ma", "div_hz"])
+    return figures["analog_ma"], figures["div_hz"]
+
+
+def logic_current(div_hz):
+    """lo_cal as kit cells, clocked at the divided clock of the analog run."""
+    start, stop = WINDOW
+    period = 1.0 / div_hz
+    deck = "\n".join(
+        ["* lo_cal current while counting", spice.corner_header()] + includes()
+        + ["vsupd vddd 0 {vddd}",
+           "vref  ref_s 0 pulse(0 {vddd} 3n 100p 100p 9.9n 20n)",
+           "rref  ref_s ref_clk 50",
+           "ven   en_s 0 pwl(0 {vddd/2} 1n {vddd/2} 1.1n 0 %g 0 %g {vddd})"
+           % (T_EN, T_EN + 100e-12),
+           "ren   en_s en 100",
+           "vdiv  div_s 0 pulse(0 {vddd} 0 30p 30p %g %g)"
+           % (period / 2 - 30e-12, period),
+           "rdiv  div_s div_clk 50",
+           "xcal  ref_clk en div_clk code3 code2 code1 code0 hold done",
+           "+     count8 count7 count6 count5 count4 count3 count2 count1 count0",
+           "+     vddd 0 lo_cal_cells"]
+        + ["c%s %s 0 10f" % (node, node) for node in
+           ("code3", "code2", "code1", "code0", "hold", "done")]
+        + [".save i(vsupd)", ".control", "tran 10p %g 0 10p" % stop,
+           "meas tran logic_vddd avg i(vsupd) from=%g to=%g" % (start, stop),
+           "let logic_ma = -logic_vddd*1e3",
+           'echo "logic_ma = $&logic_ma"', ".endc", ".end"])
+    figures, _ = spice.run(deck, "logic", expect=["logic_ma"])
+    return figures["logic_ma"]
+
+
+def main():
+    print("sleep_ua = %.4f" % sleep_current())
+
+    # The active row is judged at 27 C alone, so hot runs leave it out
+    if float(os.environ["SIGNOFF_TEMP"]) < 50:
+        analog, div_hz = analog_current()
+        logic = logic_current(div_hz)
+        print("active_analog_ma = %.3f" % analog)
+        print("active_logic_ma = %.3f" % logic)
+        print("div8_mhz = %.1f" % (div_hz / 1e6))
+        print("active_ma = %.3f" % (analog + logic))
+
+
+if __name__ == "__main__":
+    main()

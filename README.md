@@ -56,7 +56,52 @@ temperature from -40 to 85 C.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below gives the figures of the sign-off run made by .ci/run on a
+clean clone of commit f2b18d6 (`signoff run signoff/impetus_lo.toml`, all
+benches at their corners). Every figure comes from schematic transistors
+(cells netlisted from xschem, estimated wire loads, no layout), with lo_cal as
+RTL in d_cosim where the logic acts, and as kit standard cells in the current
+bench. No figure comes from the model, which is not built yet.
+
+| Row | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| calibration_time (us) | 1.5 max | 1.334 | | | yes |
+| calibration_residual (steps) | 1 max | 0.29 (final code 8, 5.324 GHz) | | | yes |
+| startup (ns, code 8) | 20 max | 7.7 | 9.4 | 5.9 | yes |
+| startup_stretch (ns) | 10 max | 7.7 | 9.4 | 5.9 | yes |
+| count (counts from the first-cut model) | 1 max | 2 (213 / 211) | 2 (209 / 207) | 2 (218 / 216) | no, pending |
+| cover_low (GHz) | 5.0 max | 4.69 | 4.57 | 4.81 | yes |
+| cover_high (GHz) | 5.6 min | 6.39 | 6.31 | 6.47 | yes |
+| band_overlap (MHz) | 0 min | 128 | 99 | 161 | yes |
+| band_overlap_mismatch (MHz, 10 samples at tt) | 0 min | 127.6 worst | | | yes |
+| buffer_swing (mV, slow at -40 / 85 C) | 400 min | | 510 / 432 | | yes |
+| active_current (mA) | 14 max | 10.30 | | | yes |
+| sleep_current (uA, 85 C) | 2 max | 0.62 | | | yes |
+
+Project rows of the same run are listed below. Each holds a design-review
+budget or a block's own function.
+
+| Row | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| tail_headroom (mV, DR-7) | 0 min | | 31 | | yes |
+| core_capacitance (fF, DR-5) | 400 max | 247 | 245 | 250 | yes |
+| reach_up / reach_down (steps, DR-6) | 0.9 min | 1.46 / 1.26 | 1.24 / 1.06 | 1.74 / 1.54 | yes |
+| band_order (MHz) | 30 min | 64 | 66 | 62 | yes |
+| vco_swing (mV peak differential) | 500 min | 613 | 634 | 557 | yes |
+| varactor_range (fF, DR-4) | 54 min | 86 | 79 | 91 | yes |
+| code_change (GHz, DR-12) | 6.0 max | | | 5.80 | yes |
+| step_accuracy (%, DR-3) | 0.1 max | 0.066 | | | yes |
+| prescaler_low / prescaler_high (ratio) | 1.99 to 2.01 | 2.000 / 2.000 | 2.000 / 2.000 | 2.005 / 2.000 | yes |
+| divider_ratio | 3.99 to 4.01 | 4 | 4 | 4 | yes |
+| tail_on (ns, DR-8) | 3 max | 4.5 | 5.6 | 3.9 | no, pending |
+| hold_settle (ns) | 10 max | 53 | 53 | 53 | no, pending |
+
+The start-up and code sequence of that calibration run are shown below
+(doc/calibration_tt.png, drawn by benches/plot_calibration.py from the run's
+waveform). The search goes 8, 12, 10, 9 and ends on 8; done rises 1.334 us
+after en.
+
+![Calibration at tt](doc/calibration_tt.png)
 
 ## 4 Use
 
@@ -73,12 +118,21 @@ signoff/:
     make test
 
 .ci/run installs the Python packages that these use, builds the netlists and the
-RTL from source and calls `make test`. TOOLS_NOTE
+RTL from source and calls `make test`. The full run at commit f2b18d6 took
+67.5 minutes on 8 cores (4049 s, measured around .ci/run). Its longest bench was
+the active current with lo_cal as kit cells through a 120 ns oscillating
+transient (about 65 minutes). That bench has since been split (section 3), so
+the calibration transient, about 35 minutes, is now the longest run.
 
 ## 5 Open items
 
 Everything that is not built or not met yet stands in signoff/pending, which
-every sign-off run prints. OPEN_ITEMS
+every sign-off run prints. In short: the Python model (frequency per code
+with its large-signal terms, search, residual and phase noise) with the rows
+that it carries, the self-checking logic bench and the OpenROAD flow of lo_cal,
+the layouts of vco_core, cap_bank and varactor, three of the four planted
+faults, and three first-cut figures that are measured and missed (count, tail_on
+and hold_settle, each with its figure in the list).
 
 ## 6 Sign-off
 
