@@ -96,6 +96,14 @@ budget or a block's own function.
 | tail_on (ns, DR-8) | 3 max | 4.5 | 5.6 | 3.9 | no, pending |
 | hold_settle (ns) | 10 max | 53 | 53 | 53 | no, pending |
 
+The active current in the first table comes from that run, where lo_cal ran as
+kit cells inside the 120 ns oscillating transient. The current bench now adds
+an analog run with lo_cal as RTL to a run of lo_cal alone as kit cells, clocked
+at the divided clock of the first. On the final commit
+(`signoff sim signoff/impetus_lo.toml current --corner tt`) it gives 10.04 mA
+(9.25 mA analog and drivers, 0.79 mA logic at 666 MHz), within 3 % of the
+combined run, and 0.62 uA of sleep current at 85 C.
+
 The start-up and code sequence of that calibration run are shown below
 (doc/calibration_tt.png, drawn by benches/plot_calibration.py from the run's
 waveform). The search goes 8, 12, 10, 9 and ends on 8; done rises 1.334 us

@@ -20,3 +20,9 @@ cells, clocked at the divided-clock frequency that the first run measured, at a
 10 ps step. Sleep still runs the whole macro with the logic as kit cells, from
 the settled sleep state, and hot runs leave the active part out because the
 active row is judged at 27 C alone.
+
+## 4 Result
+
+On the final commit the split bench gives 10.04 mA at tt (9.25 mA analog and
+drivers, 0.79 mA logic at 666 MHz), within 3 % of the 10.30 mA of the combined
+run, in 26 minutes for both temperatures instead of about 65.
