@@ -85,6 +85,7 @@ C {lab_pin.sym} 1220 770 0 1 {name=l39 lab=en_n}
 C {lab_pin.sym} 1180 800 0 0 {name=l40 lab=en}
 C {lab_pin.sym} 1220 830 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l42 lab=vss}
+T {minimum pull-down, static load only} 1250 840 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l25 lab=gate_p}

@@ -126,6 +126,7 @@ C {lab_pin.sym} 1020 -530 0 1 {name=l55 lab=en_n}
 C {lab_pin.sym} 980 -500 0 0 {name=l56 lab=en}
 C {lab_pin.sym} 1020 -470 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1020 -500 0 1 {name=l58 lab=vss}
+T {inverter pull-down, half the pull-up} 1050 -460 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l37 lab=tank_p}

@@ -69,7 +69,8 @@ stands in signoff/pending.
      - At ss, 1.08 V, -40 C both gate drops need 1.05 to 1.2 V against the
        0.93 V above a 150 mV tail.
      - fatal, confirmed
-     - The first vco_core run measured 0.65 V plus 0.69 V at 1.5 mA. The
+     - A first DC sweep at the slow corner (80 um NMOS, 160 um PMOS at
+       1.5 mA) measured 0.65 V plus 0.69 V. The
        PMOS pair is AC-coupled and biased from the sensed tank common mode
        less a shift, so the PMOS needs only its saturation voltage.
      - tail_headroom row (bench vco, slow corner)
@@ -78,9 +79,9 @@ stands in signoff/pending.
        decayed.
      - serious
      - The tail gate has its own diode fed 300 uA in place of a boost pulse.
-       The bias_timing bench measures 4.9 ns to 90 % of the tail current at
-       tt (6.1 ns slow), so the 3 ns budget is still missed, while start-up
-       stays under 10 ns at tt.
+       In the sign-off run of commit f2b18d6 the bias_timing bench measured
+       4.5 ns to 90 % of the tail current at tt (5.6 ns slow), so the 3 ns
+       budget is still missed, while start-up stayed at 7.7 ns at tt.
      - startup rows (bench whole); tail_on row (bench bias_timing), pending
    * - DR-9
      - No divided clock leaves done rising on code 8, and a 10 ns en pulse
