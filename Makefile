@@ -13,7 +13,8 @@ CELLS := vco_core tail_bias cap_bank varactor tune_hold \
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout logic-test test signoff calibration crossings clean
+.PHONY: all netlists rtl layout logic-test flow test signoff calibration crossings \
+        plots tables clean
 
 all: netlists rtl
 
@@ -75,6 +76,10 @@ build/logic/lo_cal_cells.spice: build/logic/lo_cal_cells.v flow/lo_cal_spice.py
 logic-test: build/rtl/lo_cal.vvp
 	tests/logic/run.sh
 
+# Stock OpenROAD flow of lo_cal, timed at the slow and fast Liberty corners
+flow:
+	flow/run_flow.sh build/flow
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -115,6 +120,19 @@ crossings: netlists rtl layout
 	    --corner $$1 --out build/crossings/$$0@$$1 > build/crossings/$$0@$$1.log 2>&1; true'
 	$(PYTHON) python/crossings_table.py build/crossings doc/crossings.md \
 	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"
+
+# ------------------------------------------------------------------------------
+# Datasheet curves and the logic bench's model tables, from a sign-off run
+# ------------------------------------------------------------------------------
+
+RUN   ?= build/signoff/impetus_lo
+LABEL ?= $(error give LABEL, the run that RUN holds)
+
+plots:
+	$(PYTHON) python/plot_datasheet.py $(RUN) doc "$(LABEL)"
+
+tables:
+	$(PYTHON) python/logic_tables.py $(RUN) "$(LABEL)"
 
 clean:
 	rm -rf build

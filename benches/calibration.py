@@ -13,10 +13,10 @@ from impetus_lo.wake import (  # noqa: E402
     spice, supply, wake_deck, word_at)
 
 T_EN = 10e-9
-T_STOP = T_EN + 1.49e-6
+T_STOP = T_EN + 1.55e-6
 TARGET_HZ = 5.3e9
 
-# done may come 1.42 us after en, which leaves 60 ns at the final code
+# done may come 1.486 us after en, which leaves 64 ns at the final code
 FINAL_SPAN = 30e-9
 
 

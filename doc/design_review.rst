@@ -12,8 +12,7 @@ impetus-lo design review record
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below names the case that fails, its
 severity, the fix that the plan or the design took, and the test or run that
-covers it. A run named as "to come" belongs to a part that is not built yet and
-stands in signoff/pending.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +43,7 @@ stands in signoff/pending.
      - trap at T/60 in every oscillating bench. The Groszkowski and
        swing-averaged terms belong to the model.
      - count row; bench step_check (T/60 against T/120); model_agreement
-       row to come with the model
+       row (bench agreement)
    * - DR-4
      - The svaricap's C ratio near 1.45 gives 18 fF of range from 40 fF, less
        than one 27 fF step.
@@ -89,13 +88,13 @@ stands in signoff/pending.
      - serious
      - en clears both domains asynchronously with synchronised release, and
        done waits for the divided-clock domain's fourth decision.
-     - directed Icarus test (tests/logic), cases "no divided clock" and
-       "restart"; search_time row to come with the model
+     - logic_bench row (bench logic), cases "no divided clock" and
+       "restart"; search_time row (bench search)
    * - DR-10
      - A synchronous 9-bit increment misses 750 MHz at the slow corner.
      - serious
      - A 2-bit full-rate counter with the upper bits on its registered carry.
-     - flow_setup row to come with the flow
+     - flow_setup row (bench flow)
    * - DR-11
      - The 1.6 us calibration transient at gear T/120 takes 30 to 45 minutes,
        and faults on it rerun every corner.
@@ -108,13 +107,13 @@ stands in signoff/pending.
        passes through code 0 on 8 to 4.
      - minor
      - lo_cal closes a new bit before it opens the old one.
-     - directed Icarus test case "code order"; bench bank_step (fast corner)
+     - logic_bench row, case "code order"; bench bank_step (fast corner)
    * - DR-13
      - A rejected trial biases the next count low by up to 0.16, so the
        residual can reach 1.05 steps.
      - minor
      - Target 211.
-     - directed Icarus test case "boundary"; search_residual row to come
+     - logic_bench row, band-edge tables; search_residual row (bench search)
 
 2 Second review of the plan
 ===========================
@@ -155,10 +154,10 @@ A second reading of the plan raised two more cases. Both held for the plan.
 
 The first cut was read again from its schematics, benches and waveforms and
 run at crossings of the specification's ranges. The findings and the repairs
-that this release makes are listed below. DR-22 to DR-24 (logic) and DR-27
-(the model's large-signal terms) belong to parts that are not built yet and
-stand in signoff/pending. Figures named "vco bench" and "tuning bench" come from
-``signoff sim`` runs of those benches on the extracted core at commit 26b0194.
+that this release makes are listed below. Figures named "vco bench" and
+"tuning bench" come from ``signoff sim`` runs of those benches on the extracted
+core at commit 26b0194. The figures of DR-22 to DR-24 and DR-27 are those of
+the sign-off run listed in doc/datasheet.md.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +210,8 @@ stand in signoff/pending. Figures named "vco bench" and "tuning bench" come from
        gate resistors, which no filter ahead of them removes. The gate_noise
        bench prints the common-mode noise at the gates at 1 MHz (6.5 nV per
        root hertz at tt) for the phase-noise model.
-     - bench gate_noise; phase_noise row to come with the model
+     - bench gate_noise; phase_noise row (bench noise, which prints the
+       gate path's share)
    * - DR-20
      - Code 1 reaches 6.106 GHz at the fast corner, a 763 MHz counter clock,
        and code 0 6.47 GHz, above what the prescaler bench tried.
@@ -230,6 +230,36 @@ stand in signoff/pending. Figures named "vco bench" and "tuning bench" come from
        and the divider is four times stiffer. The whole bench prints the
        frequency over the two halves of the first window.
      - count row; window_drift_counts printed by bench whole
+   * - DR-22
+     - The next window started on the reference edge of the code change, so
+       its first 15 ns ran at the old or the make-before-break code: up to
+       2.5 counts of bias and a residual of 1.04 steps with 113 MHz steps.
+     - serious
+     - Each window is 16 reference periods high and is followed by one guard
+       period, in which the code changes and nothing is counted. The
+       divided-clock domain restarts its counter on the window's rise and
+       snapshots it on the fall.
+     - logic_bench row (made-up tables with 60 to 170 MHz steps and codes on
+       band edges, the count against the bench's own edge count);
+       search_residual row
+   * - DR-23
+     - A divided clock that starts more than about 30 ns after en gave a short
+       first window and a wrong code with done high.
+     - serious
+     - The divided-clock domain reports that its clock runs (a flop set after
+       its reset synchroniser), and the window timer starts only once that
+       report has passed a two-flop synchroniser in the reference domain.
+     - logic_bench row (divided clock starting 50 ns and 200 ns after en)
+   * - DR-24
+     - With the clock-running report synchronised in the reference domain's
+       reset, done rose 1.48 to 1.50 us after en at the worst ref_clk phase.
+     - serious
+     - The report's synchroniser is cleared by en itself, so it runs during
+       the enable synchroniser's two periods and adds none. The whole bench
+       runs 460 ns and takes the first window from the fourth reference edge
+       after en.
+     - search_time row (en swept across the ref_clk period at every corner);
+       logic_bench row; calibration_time row; count row
    * - DR-25
      - The divider bench fed cml2cmos at a made-up common mode, and the
        prescaler rows accepted a ratio of 2.005.
@@ -252,3 +282,18 @@ stand in signoff/pending. Figures named "vco bench" and "tuning bench" come from
        made them too long for CI; their resonance uses the same card, which
        runs 2.0 % fast at code 8 (doc/notes/rf-card-transient-runtime.md).
      - vco, tuning, bias_loops and gate_noise benches
+   * - DR-27
+     - The first-cut transients ran 0.5 to 0.95 % above the AC resonance, so
+       the Groszkowski term, which lowers the frequency, would widen the
+       count gap.
+     - serious
+     - The model (python/impetus_lo/model/frequency.py) adds the
+       swing-averaged capacitance of every block, from runs that drive the
+       blocks with the corner's swing through a floating source in place of
+       the inductor, and the Groszkowski shift from the loaded Q and the core
+       current's harmonics. The swing is the amplitude at which the blocks'
+       in-phase current cancels the inductor's loss. The capacitance term is
+       +1.4 to +2.8 % (the pairs lose about 30 fF at the swing), the
+       Groszkowski term -0.01 to -0.06 %.
+     - model_agreement row (bench agreement, codes 0, 8 and 15 at every
+       corner); count row (bench whole)

@@ -26,10 +26,12 @@ module lo_cal (
     logic                   ref_gated;
     logic [1:0]             ref_sync;
     logic                   ref_rst_n;
-    logic [PERIOD_BITS-1:0] period;
+    logic [1:0]             running_sync;
+    logic [PERIOD_BITS:0]   period;
     logic                   window;
     logic [1:0]             finished_sync;
     logic                   finished;
+    logic                   running;
 
     // Clock gate
     // A plain AND is used rather than a latch cell. A rise of en while ref_clk
@@ -44,9 +46,18 @@ module lo_cal (
 
     assign ref_rst_n = ref_sync[1];
 
+    // Clock-running report
+    // Cleared by en itself rather than by ref_rst_n, so that a divided clock
+    // that starts while the reset synchroniser runs adds no periods.
+    always_ff @(posedge ref_gated or negedge en)
+        if (!en) running_sync <= '0;
+        else     running_sync <= {running_sync[0], running};
+
     // Window timer and done
-    // The first toggle comes one period after reset release and the timer
-    // stops once done is seen, so the window line is quiet after the search.
+    // Each window is 16 periods high and is followed by one guard period low,
+    // in which the code changes and nothing is counted. The first window opens
+    // only once the divided clock runs, and the timer stops once done is
+    // seen, so the window line is quiet after the search.
     always_ff @(posedge ref_gated or negedge ref_rst_n)
         if (!ref_rst_n) begin
             period        <= '0;
@@ -54,9 +65,9 @@ module lo_cal (
             finished_sync <= '0;
         end else begin
             finished_sync <= {finished_sync[0], finished};
-            if (!done) begin
-                period <= period + 1'b1;
-                if (period == '0) window <= ~window;
+            if (running_sync[1] && !done) begin
+                period <= (period == WINDOW_PERIODS) ? '0 : period + 1'b1;
+                window <= period != WINDOW_PERIODS;
             end
         end
 
@@ -70,7 +81,8 @@ module lo_cal (
     logic [1:0] div_sync;
     logic       div_rst_n;
     logic [2:0] window_sync;
-    logic       window_edge;
+    logic       window_open;
+    logic       window_close;
 
     logic [1:0] low;
     logic [6:0] high;
@@ -80,9 +92,7 @@ module lo_cal (
 
     logic [1:0] snap_low;
     logic [6:0] snap_high;
-    logic       snap_carry;
 
-    logic       started;
     logic [5:0] stage;
     logic       keep;
     logic [3:0] trial;
@@ -94,16 +104,23 @@ module lo_cal (
 
     assign div_rst_n = div_sync[1];
 
+    // Clock-running report to the reference domain
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) running <= 1'b0;
+        else            running <= 1'b1;
+
     // Window edge detector
     // Both edges of the window pass the same two flops, so the window seen
     // here has the reference length to within one divided-clock period.
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            window_sync <= '0;
-            window_edge <= 1'b0;
+            window_sync  <= '0;
+            window_open  <= 1'b0;
+            window_close <= 1'b0;
         end else begin
-            window_sync <= {window_sync[1:0], window};
-            window_edge <= window_sync[1] ^ window_sync[2];
+            window_sync  <= {window_sync[1:0], window};
+            window_open  <= window_sync[1] & ~window_sync[2];
+            window_close <= ~window_sync[1] & window_sync[2];
         end
 
     // Cycle counter
@@ -125,25 +142,24 @@ module lo_cal (
             high_toggle <= '0;
             ones_below  <= 7'b000_0001;
         end else begin
-            low[0]      <= window_edge | ~low[0];
-            low[1]      <= ~window_edge & (low[1] ^ low[0]);
-            high        <= {7{~window_edge}} & (high ^ high_toggle);
-            high_toggle <= {7{~window_edge & low[1] & low[0]}} & ones_below;
+            low[0]      <= window_open | ~low[0];
+            low[1]      <= ~window_open & (low[1] ^ low[0]);
+            high        <= {7{~window_open}} & (high ^ high_toggle);
+            high_toggle <= {7{~window_open & low[1] & low[0]}} & ones_below;
             ones_below  <= ones_below_next;
         end
 
     // Window snapshot
-    // A toggle still pending in high_toggle[0] is the wrap of the last cycle
-    // of the window, so it is added as 4 when the count is formed.
+    // A toggle still pending in high_toggle is the wrap of the window's last
+    // cycles, so the upper bits are taken with it applied. This is the value
+    // that high takes next, so the count needs no adder.
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            snap_low   <= '0;
-            snap_high  <= '0;
-            snap_carry <= 1'b0;
-        end else if (window_edge) begin
-            snap_low   <= low;
-            snap_high  <= high;
-            snap_carry <= high_toggle[0];
+            snap_low  <= '0;
+            snap_high <= '0;
+        end else if (window_close) begin
+            snap_low  <= low;
+            snap_high <= high ^ high_toggle;
         end
 
     // Search sequencer
@@ -152,7 +168,6 @@ module lo_cal (
     // close and open keep the bank from passing through a lower code.
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            started  <= 1'b0;
             stage    <= '0;
             count    <= '0;
             keep     <= 1'b0;
@@ -160,10 +175,9 @@ module lo_cal (
             code     <= CODE_START;
             finished <= 1'b0;
         end else begin
-            if (window_edge) started <= 1'b1;
-            stage <= {stage[4:0], window_edge & started & ~finished};
+            stage <= {stage[4:0], window_close & ~finished};
 
-            if (stage[0]) count <= {snap_high + 7'(snap_carry), snap_low};
+            if (stage[0]) count <= {snap_high, snap_low};
             if (stage[1]) keep  <= count >= TARGET;
             if (stage[2]) code  <= code | (trial >> 1);
 

@@ -1,36 +1,184 @@
 # ------------------------------------------------------------------------------
-# test_logic.py  Directed Icarus test of lo_cal, with listed misses
+# test_logic.py  lo_cal testbenches, search bench and logic bench
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import os
 import re
 import subprocess
+import sys
+
+import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
+def bench_module(name):
+    path = os.path.join(ROOT, "benches", name + ".py")
+    spec = importlib.util.spec_from_file_location("bench_" + name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def listed_misses():
-    path = os.path.join(HERE, "logic", "misses.txt")
-    with open(path) as handle:
+    with open(os.path.join(HERE, "logic", "misses.txt")) as handle:
         return {line.strip() for line in handle
                 if line.strip() and not line.startswith("#")}
 
 
-def test_directed_cases():
-    result = subprocess.run([os.path.join(HERE, "logic", "run.sh")],
+def read_table(name):
+    frequencies = []
+    with open(os.path.join(CASES, name)) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                frequencies.append(float(line.split()[1]))
+    return frequencies
+
+
+def figure(lines, name):
+    values = [line.split("=")[1] for line in lines if line.startswith(name + " = ")]
+    assert len(values) == 1, "no single %s line" % name
+    return float(values[0])
+
+
+def run_testbench(folder, plusargs):
+    image = os.path.join(str(folder), "tb_lo_cal.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", image,
+                    os.path.join(ROOT, "rtl", "lo_cal.sv"),
+                    os.path.join(ROOT, "benches", "vco_table.sv"),
+                    os.path.join(HERE, "logic", "tb_lo_cal.sv")],
+                   check=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", image, "+root=" + ROOT] + plusargs,
                             capture_output=True, text=True, timeout=600)
+    return result.stdout.splitlines()
+
+
+# ------------------------------------------------------------------------------
+# Testbench and reset test
+# ------------------------------------------------------------------------------
+
+def test_testbench_and_reset():
+    result = subprocess.run([os.path.join(HERE, "logic", "run.sh")],
+                            capture_output=True, text=True, timeout=900)
     lines = result.stdout.splitlines()
     summaries = [SUMMARY.match(line) for line in lines if SUMMARY.match(line)]
-    assert summaries, "the directed test printed no summary:\n" + result.stderr
+    assert len(summaries) == 2, "a top printed no summary:\n" + result.stderr
 
     passed = [line[6:] for line in lines if line.startswith("PASS  ")]
     failed = [line[6:] for line in lines if line.startswith("FAIL  ")]
     assert len(passed) + len(failed) == sum(int(match.group(1)) + int(match.group(2))
                                             for match in summaries)
-    assert passed, "no case passed"
+    assert len(passed) > 40, "too few cases passed"
+    assert figure(lines, "failures") == len(failed)
 
-    misses = listed_misses()
-    unlisted = [case for case in failed if case.split(":")[0] not in misses]
+    unlisted = [case for case in failed if case.split(":")[0] not in listed_misses()]
     assert not unlisted, "failed cases not in tests/logic/misses.txt: %s" % unlisted
-    assert any(line == "reset_unknowns = 0" for line in lines)
+    assert figure(lines, "reset_unknowns") == 0
+    assert result.returncode == 0, result.stdout[-2000:]
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("# 15 codes\n" + "".join("%d %.4fe9\n" % (code, 6.0 - 0.08 * code)
+                                               for code in range(15)))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("".join("%d %.4fe9\n" % (code, 6.0 - 0.08 * code)
+                               for code in range(16)).replace("7 ", "7 x", 1))
+    listing = tmp_path / "tables.txt"
+    listing.write_text("tests/cases/nokit_table.txt\n%s\n%s\n" % (
+        os.path.relpath(str(short), ROOT), os.path.relpath(str(garbled), ROOT)))
+
+    lines = run_testbench(tmp_path, ["+tables=%s" % listing])
+    failed = [line for line in lines if line.startswith("FAIL  ")]
+    assert [line.split(":")[0] for line in failed] == [
+        "FAIL  table nokit_table", "FAIL  table short", "FAIL  table garbled"]
+    assert figure(lines, "failures") == 3
+
+
+# ------------------------------------------------------------------------------
+# Search bench
+# ------------------------------------------------------------------------------
+
+def test_search_known_answer(tmp_path):
+    search = bench_module("search")
+    figures = search.search(read_table("logic_table_typical.txt"), str(tmp_path), phases=10)
+    assert figures["final_code"] == 7
+    # |5.3098 - 5.3| / |5.3098 - 5.2279| GHz
+    assert figures["residual_steps"] == pytest.approx(0.1197, abs=2e-4)
+    assert 1.40 < figures["settle_us"] <= 1.5
+
+
+def test_search_takes_worst_residual(tmp_path):
+    # Code 9 counts 210.6, so runs end on code 8 (0.5625 steps) or 9 (0.4375)
+    search = bench_module("search")
+    figures = search.search(read_table("logic_table_edge_below.txt"), str(tmp_path), phases=10)
+    log = (tmp_path / "search_tb.log").read_text()
+    assert "code  8," in log and "code  9," in log
+    assert figures["final_code"] == 8
+    assert figures["residual_steps"] == pytest.approx(0.5625, abs=2e-4)
+
+
+def test_search_rejects_bad_tables(tmp_path):
+    search = bench_module("search")
+    good = read_table("logic_table_typical.txt")
+    for frequencies in (good[:15], good[:8] + [float("nan")] + good[9:], good[:3] + [-1.0] + good[4:]):
+        with pytest.raises(search.BenchError):
+            search.search(frequencies, str(tmp_path))
+
+
+def test_search_top_fails_without_table(tmp_path):
+    search = bench_module("search")
+    image = str(tmp_path / "search_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", image] + search.SOURCES, check=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", image, "+table=" + str(tmp_path / "nokit.txt")],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Logic bench
+# ------------------------------------------------------------------------------
+
+def test_logic_bench_figures(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=900)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    failures = figure(lines, "failures")
+    assert failures == sum(line.startswith("FAIL  ") for line in lines)
+    assert failures == sum(line.startswith("FAIL  ") for line in
+                           (tmp_path / "tb_lo_cal.log").read_text().splitlines())
+    assert figure(lines, "reset_unknowns") == 0
+
+
+def test_logic_bench_stops_on_errors(tmp_path):
+    logic = bench_module("logic")
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken; initial begin $display(\"1 passed, 0 failed\") end endmodule\n")
+    with pytest.raises(logic.BenchError):
+        logic.simulate("broken", [str(broken)], str(tmp_path))
+
+    silent = tmp_path / "silent.sv"
+    silent.write_text("module silent; initial begin $display(\"PASS  case\"); $finish; end endmodule\n")
+    lines = logic.simulate("silent", [str(silent)], str(tmp_path))
+    with pytest.raises(logic.BenchError):
+        logic.summary(lines, "silent", "failures")
+
+    crashing = tmp_path / "crashing.sv"
+    crashing.write_text("module crashing; initial $fatal(1, \"stop\"); endmodule\n")
+    with pytest.raises(logic.BenchError):
+        logic.simulate("crashing", [str(crashing)], str(tmp_path))
+
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout

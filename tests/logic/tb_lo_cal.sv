@@ -1,5 +1,5 @@
 // =============================================================================
-// tb_lo_cal.sv  Directed testbench for the bank code search
+// tb_lo_cal.sv  Self-checking testbench for the bank code search
 // =============================================================================
 
 `timescale 1ns / 1fs
@@ -7,39 +7,38 @@
 module tb_lo_cal;
 
     // =========================================================================
-    // Frequency plan and limits
+    // Limits and stimulus
     // =========================================================================
 
-    localparam real F0_GHZ        = 5.95;
-    localparam real STEP_GHZ      = 0.080;
-    localparam real WINDOW_NS     = 320.0;
-    localparam real TARGET        = 211.0;
-    localparam real DONE_MAX_NS   = 1420.0;
-    localparam real SLEEP_NS      = 100.0;
+    localparam real REF_HALF_NS   = 10.0;
+    localparam real TARGET_COUNT  = 211.0;
+    localparam real DONE_MAX_NS   = 1500.0;
+    localparam real DONE_WAIT_NS  = 3000.0;
     localparam real NO_CLOCK_NS   = 3000.0;
+    localparam real SLEEP_NS      = 100.0;
+    localparam real AFTER_NS      = 100.0;
+    localparam real STARTUP_NS    = 15.0;
+    localparam int  WINDOWS       = 4;
+    localparam int  PHASES        = 10;
+    localparam int  SWEEP_PHASES  = 40;
 
-    // A count this close to the target can be read either way, because the
-    // window edges land on a random divided-clock phase and the first cycles
-    // of a window still run at the previous code.
-    localparam real GREY_COUNTS   = 1.5;
+    // A code whose table count lies between 210 and 211 can be read either
+    // way, because the count is exact to one. The margin takes in a table
+    // count that lands on 210 or 211 itself.
+    localparam real EDGE_MARGIN   = 0.05;
 
     logic       ref_clk = 1'b0;
     logic       en;
-    logic       div_clk = 1'b0;
+    wire        div_clk;
     wire  [3:0] code;
     wire        hold;
     wire        done;
     wire  [8:0] count;
 
-    real        offset_ghz = 0.0;
-    bit         vco_on     = 1'b0;
-    bit         armed      = 1'b0;
-
-    int         passed       = 0;
-    int         failed       = 0;
-    int         unknowns     = 0;
-    int         code_changes = 0;
-    int         bad_changes  = 0;
+    int         passed   = 0;
+    int         failed   = 0;
+    int         unknowns = 0;
+    bit         armed    = 1'b0;
 
     lo_cal dut (
         .ref_clk (ref_clk),
@@ -51,58 +50,17 @@ module tb_lo_cal;
         .count   (count)
     );
 
-    // =========================================================================
-    // Clocks
-    // =========================================================================
+    vco_table vco (
+        .en      (en),
+        .code    (code),
+        .div_clk (div_clk)
+    );
 
-    always #10 ref_clk = ~ref_clk;
-
-    function automatic real vco_ghz(input int bank);
-        return F0_GHZ - bank * STEP_GHZ + offset_ghz;
-    endfunction
-
-    // VCO and divide-by-8
-    initial forever begin
-        if (vco_on) begin
-            #(4.0 / vco_ghz(code));
-            div_clk = ~div_clk;
-        end else begin
-            div_clk = 1'b0;
-            @(posedge vco_on);
-        end
-    end
+    always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
     // =========================================================================
-    // Reference model
+    // Helpers
     // =========================================================================
-
-    function automatic real model_count(input int bank);
-        return WINDOW_NS * vco_ghz(bank) / 8.0;
-    endfunction
-
-    // Successive approximation as the logic runs it
-    function automatic int model_code(input bit last_trial);
-        int bank  = 0;
-        int trial = 0;
-        for (int k = 3; k >= 0; k--) begin
-            trial = bank | (1 << k);
-            bank  = (model_count(trial) >= TARGET) ? trial : bank;
-        end
-        return last_trial ? trial : bank;
-    endfunction
-
-    function automatic int highest_code();
-        for (int bank = 15; bank >= 0; bank--)
-            if (model_count(bank) >= TARGET) return bank;
-        return 0;
-    endfunction
-
-    function automatic bit grey_case();
-        for (int bank = 0; bank < 16; bank++)
-            if (model_count(bank) > TARGET - GREY_COUNTS && model_count(bank) < TARGET + GREY_COUNTS - 1.0)
-                return 1'b1;
-        return 1'b0;
-    endfunction
 
     // Icarus 13 misreads $isunknown on a concatenation, so bits are tested
     // one by one.
@@ -113,39 +71,25 @@ module tb_lo_cal;
         return total;
     endfunction
 
-    // =========================================================================
-    // Monitors
-    // =========================================================================
+    function automatic bit known_code(input logic [3:0] value);
+        return unknown_bits({11'b0, value}) == 0;
+    endfunction
 
-    // Set before clear
-    // While en is high a change may close one bank bit or open one, never
-    // both. A bit above 0 may only open once the bit below it is closed,
-    // otherwise the bank has passed through a lower code (8, 0, 4).
-    logic [3:0] last_code = 4'bxxxx;
+    function automatic int smaller(input int a, input int b);
+        return (a < b) ? a : b;
+    endfunction
 
-    always @(code) begin
-        if (en === 1'b1 && unknown_bits({11'b0, last_code, code}) == 0) begin
-            logic [3:0] closed;
-            logic [3:0] opened;
-            closed = code & ~last_code;
-            opened = last_code & ~code;
-            code_changes++;
-            if (!((opened == 0 && $countones(closed) == 1)
-                  || (closed == 0 && $countones(opened) == 1 && (opened == 4'b0001 || (code & (opened >> 1)) != 0)))) begin
-                bad_changes++;
-                $display("       code %b -> %b at %0.1f ns", last_code, code, $realtime);
-            end
-        end
-        last_code = code;
-    end
-
-    // Unknown outputs after the first sleep
-    always @(code or hold or done or count)
-        if (armed && unknown_bits({code, hold, done, count}) > 0) unknowns++;
-
-    // =========================================================================
-    // Checks and stimulus
-    // =========================================================================
+    function automatic string base_name(input string path);
+        int first;
+        int last;
+        first = 0;
+        last  = path.len() - 1;
+        for (int i = 0; i < path.len(); i++)
+            if (path[i] == "/") first = i + 1;
+        if (path.len() > 4 && path.substr(path.len() - 4, path.len() - 1) == ".txt")
+            last = path.len() - 5;
+        return path.substr(first, last);
+    endfunction
 
     task automatic check(input bit ok, input string what);
         if (ok) begin
@@ -157,153 +101,431 @@ module tb_lo_cal;
         end
     endtask
 
+    // =========================================================================
+    // Monitors
+    // =========================================================================
+
+    // Window counts
+    // The bench counts divided-clock edges while the window line is high and
+    // compares the total with the count that the logic registers for that
+    // window, read on the next window's rise or on done.
+    int  edges          = 0;
+    int  edge_count     = 0;
+    bit  count_pending  = 1'b0;
+    bit  in_window      = 1'b0;
+    int  windows_seen   = 0;
+    int  count_misses   = 0;
+    int  worst_offset   = 0;
+    int  window_moves   = 0;
+
+    // Code order
+    // Between two windows the code may only visit codes at or above the lower
+    // of the two settled codes, so a new bit is closed before an old one opens.
+    int  settled        = 8;
+    int  lowest         = 8;
+    int  order_misses   = 0;
+
+    int  done_rises     = 0;
+    int  hold_falls     = 0;
+
+    task automatic read_count();
+        int offset;
+        if (!count_pending) return;
+        count_pending = 1'b0;
+        if (unknown_bits({6'b0, count}) != 0) begin
+            count_misses++;
+            return;
+        end
+        offset = int'(count) - edge_count;
+        if (offset < 0) offset = -offset;
+        if (offset > worst_offset) worst_offset = offset;
+        if (offset > 1) count_misses++;
+    endtask
+
+    task automatic judge_order();
+        if (known_code(code) && lowest < smaller(settled, code))
+            order_misses++;
+    endtask
+
+    always @(posedge div_clk)
+        if (dut.window === 1'b1) edges++;
+
+    always @(posedge dut.window)
+        if (en === 1'b1) begin
+            read_count();
+            judge_order();
+            settled   = code;
+            edges     = 0;
+            in_window = 1'b1;
+        end
+
+    always @(negedge dut.window)
+        if (en === 1'b1) begin
+            in_window     = 1'b0;
+            windows_seen++;
+            edge_count    = edges;
+            count_pending = 1'b1;
+            lowest        = code;
+        end
+
+    always @(posedge done) begin
+        done_rises++;
+        if (en === 1'b1) begin
+            read_count();
+            judge_order();
+        end
+    end
+
+    always @(negedge hold) hold_falls++;
+
+    always @(code) begin
+        if (en === 1'b1 && in_window) window_moves++;
+        if (known_code(code) && code < lowest) lowest = code;
+    end
+
+    always @(negedge en) begin
+        in_window     = 1'b0;
+        count_pending = 1'b0;
+    end
+
+    // Unknown outputs after the first sleep
+    always @(code or hold or done or count)
+        if (armed && unknown_bits({code, hold, done, count}) > 0) unknowns++;
+
+    task automatic clear_monitors();
+        windows_seen = 0;
+        count_misses = 0;
+        worst_offset = 0;
+        window_moves = 0;
+        order_misses = 0;
+    endtask
+
+    // =========================================================================
+    // Runs
+    // =========================================================================
+
     task automatic sleep();
         en = 1'b0;
         #(SLEEP_NS);
     endtask
 
-    // Raise en at a given phase of the reference and wait for done
-    task automatic start_and_wait(input real phase_ns, output real done_ns);
-        real start;
+    // Raise en at a phase after a ref_clk rise
+    task automatic wake(input real phase_ns, input real startup_ns, output real start_ns);
+        vco.startup_ns = startup_ns;
+        clear_monitors();
         @(posedge ref_clk);
         #(phase_ns);
-        en    = 1'b1;
-        start = $realtime;
-        for (int step = 0; step < 3000 && done !== 1'b1; step++) #1;
-        done_ns = (done === 1'b1) ? $realtime - start : -1.0;
+        en       = 1'b1;
+        start_ns = $realtime;
+        settled  = code;
+        lowest   = code;
     endtask
 
-    task automatic search_case(input string name, input real offset, input real phase_ns, input bit exact);
-        real   done_ns;
-        int    last_trial;
-        int    expected;
-        int    ideal;
-        bit    sharp;
-        bit    code_ok;
-        real   expected_count;
-        string rule;
-        string what;
+    task automatic wait_done(input real start_ns, output real done_ns);
+        fork
+            @(posedge done);
+            #(DONE_WAIT_NS);
+        join_any
+        disable fork;
+        done_ns = (done === 1'b1) ? $realtime - start_ns : -1.0;
+    endtask
 
-        offset_ghz     = offset;
-        vco_on         = 1'b1;
-        expected       = model_code(1'b0);
-        last_trial     = model_code(1'b1);
-        ideal          = highest_code();
-        expected_count = model_count(last_trial);
-        sharp          = !grey_case();
+    // After done the code, done and hold must stay put
+    task automatic hold_after(output bit steady);
+        logic [3:0] final_code;
+        int         rises;
+        int         falls;
+        #1;
+        final_code = code;
+        rises      = done_rises;
+        falls      = hold_falls;
+        #(AFTER_NS);
+        steady = code === final_code && done === 1'b1 && hold === 1'b0
+                 && done_rises == rises && hold_falls == falls;
+    endtask
 
+    // Codes that a search may end on, lowest and highest
+    function automatic int lowest_right();
+        return vco.highest_code(TARGET_COUNT + EDGE_MARGIN);
+    endfunction
+
+    function automatic int highest_right();
+        return vco.highest_code(TARGET_COUNT - 1.0 - EDGE_MARGIN);
+    endfunction
+
+    function automatic bit code_right(input logic [3:0] value);
+        return known_code(value) && value >= lowest_right() && value <= highest_right();
+    endfunction
+
+    function automatic string expectation();
+        if (lowest_right() == highest_right())
+            return $sformatf("code %0d", lowest_right());
+        return $sformatf("code %0d or %0d", lowest_right(), highest_right());
+    endfunction
+
+    // One search from sleep, judged on code, time and its windows
+    task automatic search(input real phase_ns, input real startup_ns,
+                          output real done_ns, output bit right, output bit windows_right,
+                          output bit order_right);
+        real start_ns;
+        bit  steady;
         sleep();
-        start_and_wait(phase_ns, done_ns);
-
-        if (exact && sharp) begin
-            code_ok = code == ideal;
-            rule    = "exact";
-        end else begin
-            code_ok = code >= ideal - 1 && code <= ideal + 1;
-            rule    = "within one";
-        end
-        $sformat(what, "%s offset %0d MHz: done %0.1f ns, code %0d (ideal %0d, %s)",
-                 name, $rtoi(offset * 1000.0), done_ns, code, ideal, rule);
-
-        check(done_ns > 0.0 && done_ns <= DONE_MAX_NS && unknown_bits({11'b0, code}) == 0 && code_ok && expected == ideal
-              && hold === 1'b0, what);
-        $sformat(what, "%s offset %0d MHz: count %0d against model %0.2f at code %0d",
-                 name, $rtoi(offset * 1000.0), count, expected_count, last_trial);
-        check(unknown_bits({6'b0, count}) == 0 && $itor(count) >= expected_count - 1.0 && $itor(count) <= expected_count + 1.0, what);
+        wake(phase_ns, startup_ns, start_ns);
+        wait_done(start_ns, done_ns);
+        hold_after(steady);
+        right         = done_ns > 0.0 && code_right(code) && steady;
+        windows_right = windows_seen == WINDOWS && count_misses == 0 && window_moves == 0;
+        order_right   = order_misses == 0;
     endtask
 
     // =========================================================================
     // Cases
     // =========================================================================
 
-    initial begin
-        real done_ns;
-        int  reset_unknowns;
-        bit  done_seen;
-        bit  hold_low;
-        int  unknowns_before;
+    // Every table at PHASES phases of en, each with its own start-up so that
+    // the divided clock meets the reference at another phase too
+    task automatic table_cases(input string root, input string path);
+        string name;
+        string reason;
+        string codes;
+        string what;
+        bit    ok;
+        real   done_ns;
+        real   worst_ns;
+        bit    right;
+        bit    windows_right;
+        bit    order_right;
+        bit    all_right;
+        int    windows_wrong;
+        int    orders_wrong;
+        int    worst_window;
+        int    moves;
+        int    missing;
 
-        // Reset from power-up
+        name = base_name(path);
+        vco.load({root, "/", path}, ok, reason);
+        if (!ok) begin
+            check(1'b0, {"table ", name, ": ", reason});
+            return;
+        end
+
+        worst_ns      = 0.0;
+        all_right     = 1'b1;
+        windows_wrong = 0;
+        orders_wrong  = 0;
+        worst_window  = 0;
+        moves         = 0;
+        missing       = 0;
+        codes         = "";
+
+        for (int k = 0; k < PHASES; k++) begin
+            search(0.1 + k * 2.0 * REF_HALF_NS / PHASES, STARTUP_NS + 0.37 * k,
+                   done_ns, right, windows_right, order_right);
+            if (!(right && done_ns <= DONE_MAX_NS)) all_right = 1'b0;
+            if (done_ns < 0.0) missing++;
+            if (done_ns > worst_ns) worst_ns = done_ns;
+            if (!windows_right) windows_wrong++;
+            if (!order_right)   orders_wrong++;
+            if (worst_offset > worst_window) worst_window = worst_offset;
+            moves += window_moves;
+            codes = {codes, $sformatf(" %0d", code)};
+        end
+
+        $sformat(what, "search %s: codes%s against %s, done %0.1f ns at worst, no done in %0d runs",
+                 name, codes, expectation(), worst_ns, missing);
+        check(all_right, what);
+        $sformat(what, "windows %s: %0d of %0d runs off, count at worst %0d from the edges, %0d code changes in a window",
+                 name, windows_wrong, PHASES, worst_window, moves);
+        check(windows_wrong == 0, what);
+        $sformat(what, "order %s: %0d of %0d runs passed through a lower code",
+                 name, orders_wrong, PHASES);
+        check(orders_wrong == 0, what);
+    endtask
+
+    task automatic reset_case();
+        en = 1'bx;
         #1;
         en = 1'b0;
         #(SLEEP_NS);
-        reset_unknowns = unknown_bits({code, hold, done, count});
-        armed = 1'b1;
-        check(reset_unknowns == 0 && code == 4'b1000 && hold === 1'b1 && done === 1'b0 && count == 0,
+        check(unknown_bits({code, hold, done, count}) == 0 && code === 4'd8 && hold === 1'b1
+              && done === 1'b0 && count === 9'd0,
               "reset: outputs known, code 8, hold high, done low, count 0");
+        armed = 1'b1;
+    endtask
 
-        // Normal search
-        search_case("search", -0.800,  3.7, 1'b1);
-        search_case("search", -0.635, 11.2, 1'b1);
-        search_case("search", -0.315,  0.4, 1'b1);
-        search_case("search",  0.005, 17.9, 1'b1);
-        search_case("search",  0.165,  6.1, 1'b1);
-        search_case("search",  0.325,  9.5, 1'b1);
-        search_case("search",  0.600, 14.3, 1'b1);
-
-        // No divided clock
-        vco_on = 1'b0;
+    task automatic no_clock_case();
+        real start_ns;
+        int  rises;
+        int  falls;
+        bit  quiet;
+        vco.present = 1'b0;
         sleep();
-        @(posedge ref_clk);
-        #2.5;
-        en              = 1'b1;
-        unknowns_before = unknowns;
-        done_seen       = 1'b0;
-        hold_low        = 1'b0;
-        for (int step = 0; step < $rtoi(NO_CLOCK_NS); step++) begin
-            #1;
-            if (done !== 1'b0) done_seen = 1'b1;
-            if (hold !== 1'b1) hold_low  = 1'b1;
-        end
-        check(!done_seen && !hold_low && unknowns == unknowns_before && code == 4'b1000,
-              "no divided clock: done low and hold high for 3 us, outputs known");
+        wake(2.5, STARTUP_NS, start_ns);
+        rises = done_rises;
+        falls = hold_falls;
+        #(NO_CLOCK_NS);
+        quiet = done_rises == rises && hold_falls == falls && done === 1'b0 && hold === 1'b1
+                && code === 4'd8;
+        vco.present = 1'b1;
+        check(quiet, "no divided clock: done low, hold high and code 8 for 3 us");
+    endtask
 
-        // Restart by a short sleep
-        offset_ghz = 0.005;
-        vco_on     = 1'b1;
+    // A 10 ns sleep at a given time into the search
+    task automatic pulse_case(input real after_ns);
+        real   start_ns;
+        real   done_ns;
+        bit    cleared;
+        bit    steady;
+        string what;
         sleep();
-        @(posedge ref_clk);
-        #4.2;
-        en = 1'b1;
-        #600;
+        wake(7.3, STARTUP_NS, start_ns);
+        #(after_ns);
         en = 1'b0;
         #5;
-        check(code == 4'b1000 && done === 1'b0 && hold === 1'b1 && count == 0,
-              "restart: code back to 8 during a 10 ns sleep");
+        cleared = code === 4'd8 && done === 1'b0 && hold === 1'b1 && count === 9'd0;
         #5;
-        en = 1'b1;
-        begin
-            real start;
-            string what;
-            start = $realtime;
-            for (int step = 0; step < 3000 && done !== 1'b1; step++) #1;
-            done_ns = (done === 1'b1) ? $realtime - start : -1.0;
-            $sformat(what, "restart: done %0.1f ns after the pulse, code %0d (ideal %0d)",
-                     done_ns, code, highest_code());
-            check(done_ns > 0.0 && done_ns <= DONE_MAX_NS && code == highest_code(), what);
+        wake_now(start_ns);
+        wait_done(start_ns, done_ns);
+        hold_after(steady);
+        $sformat(what, "en pulse at %0.0f ns: code %0d against %s, done %0.1f ns after the pulse, %0d windows, %0d counts off, %0d code changes in a window, %0d passes through a lower code",
+                 after_ns, code, expectation(), done_ns, windows_seen, count_misses, window_moves,
+                 order_misses);
+        check(cleared && done_ns > 0.0 && done_ns <= DONE_MAX_NS && code_right(code) && steady
+              && windows_seen == WINDOWS && count_misses == 0 && window_moves == 0
+              && order_misses == 0, what);
+    endtask
+
+    task automatic wake_now(output real start_ns);
+        clear_monitors();
+        en       = 1'b1;
+        start_ns = $realtime;
+        settled  = code;
+        lowest   = code;
+    endtask
+
+    // Divided clock starting late after en
+    task automatic late_case(input real startup_ns);
+        real   done_ns;
+        bit    right;
+        bit    windows_right;
+        bit    order_right;
+        bit    all_right;
+        real   worst_ns;
+        string codes;
+        string what;
+        int    windows_wrong;
+        int    orders_wrong;
+        int    missing;
+        all_right     = 1'b1;
+        worst_ns      = 0.0;
+        codes         = "";
+        windows_wrong = 0;
+        orders_wrong  = 0;
+        missing       = 0;
+        for (int k = 0; k < 3; k++) begin
+            search(1.3 + 6.1 * k, startup_ns, done_ns, right, windows_right, order_right);
+            if (!right) all_right = 1'b0;
+            if (!windows_right) windows_wrong++;
+            if (!order_right)   orders_wrong++;
+            if (done_ns < 0.0) missing++;
+            if (done_ns > worst_ns) worst_ns = done_ns;
+            codes = {codes, $sformatf(" %0d", code)};
+        end
+        $sformat(what, "late clock %0.0f ns: codes%s against %s, done %0.1f ns after en at worst, no done in %0d runs, windows off in %0d, order in %0d",
+                 startup_ns, codes, expectation(), worst_ns, missing, windows_wrong, orders_wrong);
+        check(all_right && windows_wrong == 0 && orders_wrong == 0, what);
+    endtask
+
+    // en swept across the reference period in fine steps
+    task automatic sweep_case();
+        real   done_ns;
+        real   phase_ns;
+        real   worst_ns;
+        real   worst_phase;
+        bit    right;
+        bit    windows_right;
+        bit    order_right;
+        int    wrong;
+        int    late;
+        int    windows_wrong;
+        int    orders_wrong;
+        string what;
+        worst_ns      = 0.0;
+        worst_phase   = 0.0;
+        wrong         = 0;
+        late          = 0;
+        windows_wrong = 0;
+        orders_wrong  = 0;
+        for (int k = 0; k <= SWEEP_PHASES; k++) begin
+            phase_ns = (k == SWEEP_PHASES) ? 2.0 * REF_HALF_NS - 0.01
+                                           : 0.01 + k * 2.0 * REF_HALF_NS / SWEEP_PHASES;
+            search(phase_ns, STARTUP_NS, done_ns, right, windows_right, order_right);
+            if (!right) wrong++;
+            if (done_ns > DONE_MAX_NS) late++;
+            if (!windows_right) windows_wrong++;
+            if (!order_right)   orders_wrong++;
+            if (done_ns > worst_ns) begin
+                worst_ns    = done_ns;
+                worst_phase = phase_ns;
+            end
+        end
+        $sformat(what, "phase sweep: %0d phases, done %0.1f ns at worst (en %0.2f ns after ref_clk), wrong code or no done in %0d, late in %0d, windows off in %0d, order in %0d",
+                 SWEEP_PHASES + 1, worst_ns, worst_phase, wrong, late, windows_wrong, orders_wrong);
+        check(wrong + late + windows_wrong + orders_wrong == 0, what);
+    endtask
+
+    initial begin
+        string root;
+        string list;
+        string line;
+        string path;
+        string reason;
+        int    fd;
+        int    tables;
+        bit    ok;
+
+        if (!$value$plusargs("root=%s", root))   root = ".";
+        if (!$value$plusargs("tables=%s", list)) list = {root, "/tests/logic/tables.txt"};
+
+        reset_case();
+
+        // Tables
+        tables = 0;
+        fd     = $fopen(list, "r");
+        if (fd == 0)
+            check(1'b0, {"tables: missing list ", list});
+        else begin
+            while ($fgets(line, fd) != 0) begin
+                path = "";
+                if ($sscanf(line, "%s", path) != 1 || path.substr(0, 0) == "#") continue;
+                table_cases(root, path);
+                tables++;
+            end
+            $fclose(fd);
+            check(tables > 0, $sformatf("tables: %0d listed in %s", tables, list));
         end
 
-        // Band boundary
-        search_case("boundary 211", -0.035,  7.7, 1'b0);
-        search_case("boundary 210", -0.060, 12.6, 1'b0);
-
-        // Code order over every run
-        begin
-            string what;
-            $sformat(what, "code order: %0d changes, %0d passed through a lower code", code_changes, bad_changes);
-            check(code_changes > 0 && bad_changes == 0, what);
+        // Sequences on the typical table
+        vco.load({root, "/tests/cases/logic_table_typical.txt"}, ok, reason);
+        if (!ok)
+            check(1'b0, {"sequences: ", reason});
+        else begin
+            no_clock_case();
+            pulse_case(313.7);
+            pulse_case(651.9);
+            pulse_case(1004.2);
+            pulse_case(1353.3);
+            late_case(50.0);
+            late_case(200.0);
+            sweep_case();
         end
 
-        // Unknowns over every run
-        begin
-            string what;
-            $sformat(what, "unknowns: %0d output events with X or Z after the first sleep", unknowns);
-            check(unknowns == 0, what);
-        end
+        check(unknowns == 0 && vco.unknown_codes == 0,
+              $sformatf("unknowns: %0d output events with X or Z, %0d half periods at an unknown code",
+                        unknowns, vco.unknown_codes));
 
         $display("%0d passed, %0d failed", passed, failed);
         $display("failures = %0d", failed);
-        $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
     end
 
