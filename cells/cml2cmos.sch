@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1d lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l1s lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l1b lab=vss}
-T {W 2u L 0.5u: 25 uA diode, one eighth of the tail} 60 40 0 0 0.2 0.2 {}
+T {W 2u L 0.5u: 25 uA diode, one sixteenth of the tail} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -32,47 +32,47 @@ C {lab_pin.sym} -20 200 0 0 {name=l2g lab=enb}
 C {lab_pin.sym} 20 230 0 1 {name=l2s lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l2b lab=vss}
 T {W 0.5u: gate clamp in sleep, carries no current} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN3 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=7.28p ad=6.08p ps=43.64u pd=35.04u}
 C {lab_pin.sym} 20 370 0 1 {name=l3d lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l3g lab=ibias}
 C {lab_pin.sym} 20 430 0 1 {name=l3s lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l3b lab=vss}
-T {W 16u L 0.5u: 200 uA tail, x8 mirror} 60 440 0 0 0.2 0.2 {}
+T {W 32u L 0.5u: 400 uA tail, slews amp at ss, 85 C} 60 440 0 0 0.2 0.2 {}
 T {Input pair and mirror load} 400 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 420 370 0 1 {name=l4d lab=mirror}
 C {lab_pin.sym} 380 400 0 0 {name=l4g lab=in_p}
 C {lab_pin.sym} 420 430 0 1 {name=l4s lab=tail}
 C {lab_pin.sym} 420 400 0 1 {name=l4b lab=vss}
-T {W 2u: about 5 fF input per side} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {W 4u: about 10 fF input per side} 460 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MN5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 820 370 0 1 {name=l5d lab=amp}
 C {lab_pin.sym} 780 400 0 0 {name=l5g lab=in_n}
 C {lab_pin.sym} 820 430 0 1 {name=l5s lab=tail}
 C {lab_pin.sym} 820 400 0 1 {name=l5b lab=vss}
-T {W 2u: matches MN4} 860 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W 4u: matches MN4} 860 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {lab_pin.sym} 420 30 0 1 {name=l6d lab=mirror}
 C {lab_pin.sym} 380 0 0 0 {name=l6g lab=mirror}
 C {lab_pin.sym} 420 -30 0 1 {name=l6s lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l6b lab=vdd}
-T {W 4u: sets amp near mid-supply at 100 uA} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W 8u: sets amp near mid-supply at 200 uA} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {lab_pin.sym} 820 30 0 1 {name=l7d lab=amp}
 C {lab_pin.sym} 780 0 0 0 {name=l7g lab=mirror}
 C {lab_pin.sym} 820 -30 0 1 {name=l7s lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l7b lab=vdd}
-T {W 4u: matches MP1} 860 40 0 0 0.2 0.2 {}
+T {W 8u: matches MP1} 860 40 0 0 0.2 0.2 {}
 T {Sleep pull-ups} 400 -200 0 0 0.3 0.3 {}
 T {Both load nodes go to vdd in sleep, so no current path reaches the off tail
 and the gate below sees a rail.} 400 -160 0 0 0.2 0.2 {}

@@ -17,14 +17,14 @@ C {ipin.sym} -300 -140 0 0 {name=p7 lab=enb}
 C {iopin.sym} -100 -220 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -100 -180 0 0 {name=p9 lab=vss}
 T {Master latch, transparent on clk_p} -400 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=3.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=4.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=master_p}
-T {1.4 % above R2: a noiseless transient never leaves the balanced state} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 % above R2: a noiseless transient never leaves the balanced state} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=master_n}
-T {500 ohm: 450 mV differential at 0.9 mA} 340 -50 0 0 0.2 0.2 {}
+T {655 ohm: latch gain to leave the balanced state at ff, 1.08 V} 340 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u}
@@ -74,14 +74,14 @@ C {lab_pin.sym} 320 430 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l28 lab=vss}
 T {9 x M15: matches M5} 360 350 0 0 0.2 0.2 {}
 T {Slave latch, transparent on clk_n} -400 540 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R3 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R3 w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 0 630 0 1 {name=l34 lab=out_p}
-T {500 ohm: matches R2} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R4 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {655 ohm: matches R2} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R4 w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 300 630 0 1 {name=l36 lab=out_n}
-T {500 ohm: matches R2} 340 550 0 0 0.2 0.2 {}
+T {655 ohm: matches R2} 340 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=1.14p ps=13.36u pd=6.76u}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 300 30 0 1 {name=l4 lab=out_p}
 T {346 ohm: matches R1} 340 -50 0 0 0.2 0.2 {}
 T {Differential pair} -400 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd rfmode=1"
 as=2.2p ad=2.2p ps=14.2u pd=14.2u}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=gp}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {W 10u: 10 fF differential seen by the tank} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd rfmode=1"
 as=2.2p ad=2.2p ps=14.2u pd=14.2u}
 C {lab_pin.sym} 320 170 0 1 {name=l9 lab=out_p}
 C {lab_pin.sym} 280 200 0 0 {name=l10 lab=gn}

@@ -105,7 +105,57 @@ def main(run):
         print()
 
 
+def bench_figures(run, bench, corner):
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from impetus_lo import spice
+    with open(os.path.join(run, "spec", bench, corner, "command.log")) as handle:
+        return spice.parse_figures(handle.read())
+
+
+def model_table(run):
+    print("Model terms at code 8, mid-supply (bench agreement)\n")
+    keys = (("code8_f_ac_ghz", "AC resonance (GHz)"),
+            ("swing_mv", "swing (mV)"),
+            ("code8_c_tank_ff", "tank capacitance (fF)"),
+            ("code8_dc_core_ff", "core, swing-averaged less small-signal (fF)"),
+            ("code8_dc_varactor_ff", "varactor (fF)"),
+            ("code8_dc_bank_ff", "bank (fF)"),
+            ("code8_dc_buffer_ff", "buffer (fF)"),
+            ("code8_cap_shift_pct", "capacitance term (%)"),
+            ("code8_q_loaded", "loaded Q, core left out"),
+            ("code8_i3_ratio", "third harmonic of the core current, I3/I1"),
+            ("code8_groszkowski_pct", "Groszkowski term (%)"),
+            ("code8_f_model_ghz", "model (GHz)"),
+            ("code8_f_transient_ghz", "transient (GHz)"),
+            ("code0_error_pct", "model error at code 0 (%)"),
+            ("code8_error_pct", "model error at code 8 (%)"),
+            ("code15_error_pct", "model error at code 15 (%)"))
+    columns = {corner: bench_figures(run, "agreement", corner) for corner in CORNERS}
+    print("| Term | tt | slow | fast |")
+    print("|---|---|---|---|")
+    for key, label in keys:
+        print("| %s | %s |" % (label, " | ".join("%g" % columns[c][key] for c in CORNERS)))
+    print()
+
+
+def noise_table(run):
+    print("Phase-noise estimate at 1 MHz from 5.5 GHz (bench noise)\n")
+    keys = (("code", "code"), ("vtune_v", "vtune (V)"), ("q_loaded", "loaded Q"),
+            ("swing_mv", "swing (mV)"), ("kvco_mhz_per_v", "Kvco (MHz/V)"),
+            ("share_tank_pct", "tank loss (%)"), ("share_pairs_pct", "pairs (%)"),
+            ("share_tail_pct", "tail (%)"), ("share_tune_pct", "tune node (%)"),
+            ("share_gate_pct", "varactor gate bias (%)"), ("pn_dbc", "phase noise (dBc/Hz)"))
+    columns = {corner: bench_figures(run, "noise", corner) for corner in CORNERS}
+    print("| Figure | tt | slow | fast |")
+    print("|---|---|---|---|")
+    for key, label in keys:
+        print("| %s | %s |" % (label, " | ".join("%g" % columns[c][key] for c in CORNERS)))
+    print()
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: datasheet_tables.py RUN_FOLDER")
     main(sys.argv[1])
+    model_table(sys.argv[1])
+    noise_table(sys.argv[1])

@@ -11,11 +11,13 @@ common mode less a shift that follows the PMOS threshold, so it needs only its
 saturation voltage at every corner. The tail's reference transistor works under
 a replica of the pair, at the tail's own drain voltage.
 
-In this release vco_core, cap_bank and varactor are drawn in Magic, each by one
-Tcl script, and every macro bench simulates them from their extracted netlists.
-The other blocks are schematic transistors, and the calibration logic is RTL.
-The Python model, the logic's self-checking bench and its OpenROAD flow are not
-built yet (section 5).
+vco_core, cap_bank and varactor are drawn in Magic, each by one Tcl script, and
+every macro bench simulates them from their extracted netlists. The other blocks
+are schematic transistors. The calibration logic lo_cal is RTL, with a
+self-checking testbench and the kit's OpenROAD flow. A Python model
+(python/impetus_lo/model/) gives the frequency per code with its large-signal
+terms, drives the search of the RTL and estimates the phase noise. The
+datasheet is doc/datasheet.md.
 
 ## 1 Block diagram
 

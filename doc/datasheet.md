@@ -118,11 +118,53 @@ TBD
 
 ## 6 Typical curves
 
-TBD
+The curves below are drawn by python/plot_datasheet.py and
+python/plot_calibration.py (`make plots`, `make calibration`) from the
+waveforms and figures of the run named in section 5.
+
+The model's mid-supply frequency per code at the three corners is shown below
+(search bench tables). The dashed line is 5.3 GHz.
+
+![Frequency per code](datasheet_frequency.png)
+
+The start-up envelope of the tank at code 8 is shown below (whole bench). en
+rises at 10 ns.
+
+![Start-up envelope](datasheet_startup.png)
+
+The calibration at tt on transistors, with the tank envelope, the code sequence
+and done, is shown below (calibration bench).
+
+![Calibration at tt](calibration_tt.png)
+
+The phase-noise estimate against offset is shown below. It feeds the noise
+bench's figures through the same Leeson function with every density held flat
+over offset, which the thermal sources justify and which leaves flicker
+upconversion out.
+
+![Phase noise](datasheet_phase_noise.png)
 
 ## 7 Layout
 
-TBD
+vco_core, cap_bank and varactor are drawn by one Magic Tcl script each
+(layout/). The pair rows are interdigitated in an ABBA order with dummies at
+their ends, the bank's tank_n side is the mirror image of its tank_p side, and
+the inductor stays a lumped model outside the drawn core. Each cell passes its own configuration with zero DRC errors in
+the kit's deck, an LVS match and one row on a bench that holds the cell alone.
+The sizes are listed below.
+
+| Cell | Size (um) | Row on its own bench |
+|---|---|---|
+| vco_core | 49 x 71 | core_capacitance at most 400 fF (bench core_alone) |
+| cap_bank | 90 x 52 | lsb_step 23 to 35 fF (bench bank_alone) |
+| varactor | 89 x 190 | varactor_range at least 54 fF (bench varactor_alone) |
+
+The plots below are drawn by layout/plot.py from the GDS that `make layout`
+writes.
+
+![vco_core](layout_vco_core.png)
+![cap_bank](layout_cap_bank.png)
+![varactor](layout_varactor.png)
 
 ## 8 Design review in brief
 
