@@ -273,11 +273,12 @@ the sign-off run listed in doc/datasheet.md.
      - The 5 GHz devices left rfmode at 0, so the kit's gate resistance and
        NQS network were off.
      - minor
-     - rfmode = 1 on both pairs and the bank switches. The extracted netlists
-       keep it (layout/extract.py). The buffer pair keeps rfmode = 0 for now:
-       with the RF card, div_cml divided 4.5 GHz by 1.875 at the fast corner
-       (prescaler bench in the clean-clone run of commit b4364ed), a failure
-       of div_cml's low end that is open in signoff/pending. The wake transients
+     - rfmode = 1 on both pairs, the bank switches and the buffer pair. The
+       extracted netlists keep it (layout/extract.py). With the RF card on
+       the buffer pair, div_cml first divided 4.5 GHz by 1.875 at the fast
+       corner (prescaler bench in the clean-clone run of commit b4364ed);
+       its loads were raised from 500 to 655 ohm so that its latches leave
+       the balanced state (doc/notes/crossings-divider.md). The wake transients
        (whole, calibration, current) run the plain card, because the RF card
        made them too long for CI; their resonance uses the same card, which
        runs 2.0 % fast at code 8 (doc/notes/rf-card-transient-runtime.md).

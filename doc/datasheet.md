@@ -114,7 +114,186 @@ and the crossings that were run outside CI are listed in section 5.
 
 ## 5 Electrical characteristics
 
-TBD
+### 5.1 Sources of the figures
+
+Every figure in this section comes from one run: the clean-clone run of
+.ci/run on commit 061e083 (signoff run signoff/impetus_lo.toml). vco_core,
+cap_bank and varactor are simulated from their extracted netlists (capacitance only,
+layout/extract.py) and the other blocks from their schematics. The Source
+column marks each row as extracted (its bench holds a drawn cell), schematic
+(it holds none), model (the Python model of section 5.4 with its own block
+simulations), RTL (lo_cal in Icarus) or flow (lo_cal after the kit's OpenROAD
+flow). The wake transients (whole, calibration, current) run the kit's plain
+MOS card, because its RF card made them too long for CI
+(doc/notes/rf-card-transient-runtime.md), and the whole bench's count is held
+to the model taken on the same card. Every other bench runs the RF card on the
+pairs, the bank switches and the buffer pair. The specification's corners are
+tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
+85 C, bcs passives).
+
+### 5.2 Specification rows
+
+The rows of the specification are listed below with their figures at each
+corner. "Other" holds rows that the specification sets at another supply,
+temperature or over mismatch samples.
+
+| Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| startup | 20 max | ns | 9.824 | 15.924 | 8.643 |  | extracted | met |
+| startup_stretch | 10 max | ns | 9.824 | 15.924 | 8.643 |  | extracted | missed (stretch) |
+| count | 1 max | counts | 0.0 | 0.0 | 1.0 |  | extracted | met |
+| calibration_time | 1.5 max | us | 1.4541 |  |  |  | extracted | met |
+| calibration_residual | 1 max | steps | 0.3052 |  |  |  | extracted | met |
+| search_time | 1.5 max | us | 1.463 | 1.463 | 1.463 |  | model | met |
+| search_residual | 1 max | steps | 0.1991 | 0.0689 | 0.5001 |  | model | met |
+| phase_noise | -104 max | dBc/Hz | -108.04 | -107.1 | -107.83 |  | model | met |
+| phase_noise_stretch | -110 max | dBc/Hz | -108.04 | -107.1 | -107.83 |  | model | missed (stretch) |
+| model_agreement | 1 max | % | 0.3875 | 0.165 | 0.6449 |  | model and extracted | met |
+| cover_low | 5 max | GHz | 4.66366 | 4.54178 | 4.79017 |  | extracted | met |
+| cover_high | 5.6 min | GHz | 6.21906 | 6.12743 | 6.2991 |  | extracted | met |
+| band_overlap | 0 min | MHz | 127.539 | 98.549 | 159.695 |  | extracted | met |
+| band_overlap_mismatch | 0 min | MHz |  |  |  | 127.19 worst of 10 samples (tt sample 1) | extracted | met |
+| buffer_swing | 400 min | mV |  |  |  | 497.685 at slow temp=-40; 421.424 at slow temp=85 | schematic | met |
+| active_current | 14 max | mA | 9.758 |  |  |  | extracted | met |
+| sleep_current | 2 max | uA |  |  |  | 0.7784 at tt temp=85 | extracted | met |
+| logic_bench | 0 max | failures | 0.0 |  |  |  | RTL | met |
+| logic_reset | 0 max | outputs | 0.0 |  |  |  | RTL | met |
+| flow_routing | 0 max | violations | 0.0 |  |  |  | flow | met |
+| flow_setup | 0 min | ns | 0.1404 |  |  |  | flow | met |
+| flow_hold | 0 min | ns | 0.1218 |  |  |  | flow | met |
+| flow_counter_clock | 750 min | MHz | 750.0 |  |  |  | flow | met |
+| flow_derate | 5 min | % | 5.0 |  |  |  | flow | met |
+
+### 5.3 Project rows
+
+The project's own rows hold a design-review budget or a block's own function.
+They are listed below.
+
+| Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| startup_tt | 20 max | ns | 9.824 |  |  |  | extracted | met |
+| vco_swing | 500 min | mV | 700.8 | 658.8 | 755.2 |  | extracted | met |
+| vco_swing_low_supply | 500 min | mV |  |  |  | 688.3 at fast vdd=1.08 | extracted | met |
+| tail_current | 2.6 to 3.5 | mA | 2.99609 | 2.7559 | 3.43432 |  | extracted | met |
+| cm_loop_margin | 45 min | deg |  | 96.8678 | 98.8641 |  | extracted | met |
+| tail_loop_margin | 45 min | deg | 91.5035 | 89.6755 | 95.4248 |  | extracted | met |
+| tail_headroom | 0 min | mV |  | 32.4056 |  |  | extracted | met |
+| core_capacitance | 400 max | fF | 243.31 | 246.263 | 243.716 |  | extracted | met |
+| reach_up | 0.9 min | steps | 1.51119 | 1.27134 | 1.79613 |  | extracted | met |
+| reach_down | 0.9 min | steps | 1.31092 | 1.08707 | 1.58589 |  | extracted | met |
+| code1_ceiling | 6 max | GHz |  |  | 5.97187 |  | extracted | met |
+| band_order | 30 min | MHz | 59.014 | 60.715 | 56.623 |  | extracted | met |
+| prescaler_low | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
+| prescaler_high | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
+| divider_ratio | 3.99 to 4.01 | ratio | 4.0 | 4.0 | 4.0 |  | schematic | met |
+| chain_ratio | 7.99 to 8.01 | ratio | 8.0 | 8.0 | 8.0 |  | schematic | met |
+| chain_ratio_mismatch | 7.99 to 8.01 | ratio |  |  |  | 8.0 worst of 10 samples (tt sample 1) | schematic | met |
+| band_order_mismatch | 30 min | MHz |  |  |  | 58.871 worst of 10 samples (tt sample 10) | extracted | met |
+| hold_settle | 10 max | ns | 53.0111 | 53.0004 | 53.0023 |  | extracted | missed |
+| varactor_range | 54 min | fF | 84.4741 | 78.4001 | 90.0441 |  | extracted | met |
+| tail_on | 3 max | ns | 8.13654 | 19.0307 | 8.28396 |  | extracted | missed |
+| code_change | 6 max | GHz |  |  | 5.73311 |  | extracted | met |
+| step_accuracy | 0.1 max | % | 0.0462768 |  |  |  | extracted | met |
+
+### 5.4 Frequency model
+
+The model (python/impetus_lo/model/frequency.py) starts from the AC resonance
+of the extracted tank with vco_core at its bias point and adds two
+large-signal terms. The swing-averaged capacitance of each block comes from
+runs that drive the blocks with the corner's swing through a floating source
+in place of the inductor, and the swing is the amplitude at which the blocks'
+in-phase current cancels the inductor's loss. The Groszkowski term follows
+from the loaded Q and the harmonics of the core current in the same runs:
+
+    f = f_ac (1 - dC / (2 C)) (1 + df_G / f)
+    df_G / f = -1 / (2 Q^2) * sum over n >= 2 of n^2 / (n^2 - 1) * (I_n / I_1)^2
+
+The model is never fitted to the transients that it is compared with. Its
+terms at code 8 and its agreement with free-running transients of the same
+tank at codes 0, 8 and 15 are listed below.
+
+| Term | tt | slow | fast |
+|---|---|---|---|
+| AC resonance (GHz) | 5.2215 | 5.10111 | 5.3416 |
+| swing (mV) | 671.3 | 625 | 730.3 |
+| tank capacitance (fF) | 918.88 | 962.26 | 878.45 |
+| core, swing-averaged less small-signal (fF) | -30.195 | -37.651 | -20.43 |
+| varactor (fF) | -3.326 | -3.641 | -3.199 |
+| bank (fF) | 0.236 | 0.01 | 0.233 |
+| buffer (fF) | -0.428 | -0.414 | -0.382 |
+| capacitance term (%) | 1.8344 | 2.1666 | 1.3534 |
+| loaded Q, core left out | 7.76 | 7.51 | 7.95 |
+| third harmonic of the core current, I3/I1 | 0.1713 | 0.1479 | 0.2228 |
+| Groszkowski term (%) | -0.0283 | -0.0225 | -0.0453 |
+| model (GHz) | 5.31578 | 5.21045 | 5.41144 |
+| transient (GHz) | 5.3124 | 5.21006 | 5.40196 |
+| model error at code 0 (%) | 0.3875 | 0.165 | 0.6449 |
+| model error at code 8 (%) | 0.0637 | 0.0075 | 0.1754 |
+| model error at code 15 (%) | -0.0225 | 0.0263 | -0.0218 |
+
+The pairs hold less capacitance averaged over the swing than at the bias
+point, so the oscillation runs above the AC resonance, and the Groszkowski term
+is a tenth of that or less. On the plain MOS card that the wake transients use,
+the core loses about 12 fF instead of 30 fF. The model then stands 0.3 to
+0.4 % above the first window of the whole macro (+0.32 % at tt, +0.27 % at slow and +0.40 % at fast), against 0.2 % that
+the count budget allows. The count row holds at every corner, with no count
+to spare at fast. The gap lies between the tank alone and the macro: loading the
+buffer with div_cml and holding vctrl with tune_hold moved the model by less
+than 0.05 % (scratch model runs at tt on the plain card).
+
+### 5.5 Phase noise
+
+Phase noise is a Leeson estimate (python/impetus_lo/model/phase_noise.py) from
+the tank's loaded Q, the swing and the noise densities that .noise gives at the
+bias point, with the FM paths of the tune node and of the varactor's gate bias.
+ngspice has no periodic noise analysis, so it is an estimate. It takes the
+pairs as noisy over the whole period and counts their output conductance as
+tank loss, so its loaded Q (about 5) is lower than the model's (about 8, core
+left out), and both choices overstate the noise. The
+estimate at 1 MHz from 5.5 GHz and its sources are listed below.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| code | 5 | 4 | 6 |
+| vtune (V) | 0.6383 | 0.6 | 0.6535 |
+| loaded Q | 5.223 | 5.237 | 5.105 |
+| swing (mV) | 724.4 | 699.3 | 760.5 |
+| Kvco (MHz/V) | 448.39 | 484.5 | 419.94 |
+| tank loss (%) | 10.06 | 6.73 | 10.62 |
+| pairs (%) | 46.09 | 31.99 | 49.96 |
+| tail (%) | 15.22 | 10.45 | 16.95 |
+| tune node (%) | 4.62 | 29.99 | 1.49 |
+| varactor gate bias (%) | 24.01 | 20.82 | 20.98 |
+| phase noise (dBc/Hz) | -108.04 | -107.1 | -107.83 |
+
+### 5.6 Calibration and logic
+
+The full calibration on transistors at tt (calibration bench, lo_cal as RTL
+in d_cosim, the code lines driven by kit cells) searches codes 8, 12, 10 and 9 and ends on code
+9. done rises 1.454 us after en, and the final frequency of 5.276 GHz
+lies 0.31 band steps from 5.3 GHz.
+
+The search bench runs the RTL in Icarus against a divided clock that follows
+the model's frequency at the code that the RTL drives, with en at 20 phases
+across the ref_clk period. Its worst enable-to-done time is 1.463 us at
+every corner, and its residual is 0.20, 0.07 and 0.50 band steps at tt, slow and fast.
+
+The logic testbench (tests/logic/) searches the model's tables at the three
+corners (tests/cases/model_table_*.txt, written by python/logic_tables.py) and
+twelve made-up tables with steps of 60 to 170 MHz and targets on band edges,
+each at 10 phases of en. It also covers no divided clock, short low pulses on
+en, a divided clock starting 50 ns and 200 ns after en, a sweep of en across the
+ref_clk period, the order of bank changes and each window's count against an
+edge count of its own. It prints 0 failures, and the reset test finds
+0 unknown outputs after reset.
+
+lo_cal passes the kit's OpenROAD flow (flow/run_flow.sh) with 0 routing
+violations. Timed one corner at a time with a 5 % derate, the worst setup slack
+is 0.140 ns (slow Liberty, 1.08 V) and the worst hold slack 0.122 ns (fast
+Liberty) with the divided clock at 750 MHz and ref_clk at 50 MHz. The count is
+formed without an adder, because the upper bits are snapshot with their pending
+toggle applied. With the adder the stock mapping had missed setup at the slow
+corner by 33 to 79 ps (scratch flow runs).
 
 ## 6 Typical curves
 
@@ -204,4 +383,19 @@ findings and the rows or benches that cover them are summarised below.
 
 ## 9 Rows out of reach
 
-TBD
+Two project rows are missed after three recorded attempts each. Both hold
+budgets of the plan that the specification's own rows do not need, because the
+start-up and the first count that they serve are met at every corner. Their
+attempts are recorded in the notes named below, and both stay in
+signoff/pending with their best figures. Their figures in the run of section 5 are listed
+below.
+
+| Row | Limit | tt | slow | fast | Why it is out of reach |
+|---|---|---|---|---|---|
+| tail_on | 3 ns max | 8.14 ns | 19.0 ns | 8.28 ns | The tail's reference sits under a replica of the pair and waits for the tank common mode, which settles through the PMOS shift divider. A 300 uA diode on its own gate node reached 4.5 ns but gave a tail current spread of 2.4 to 4.3 mA (doc/notes/dr-8-tail-timing.md). Start-up stays within its 20 ns at every corner. |
+| hold_settle | 10 ns max | 53.0 ns | 53.0 ns | 53.0 ns | The varactor's gate bias falls from vdd to vdd/3 after en with a time constant near 25 ns and couples through the gate-to-well capacitance into vctrl. A stiffer divider and a bypassed filter left vctrl 17 mV off at 57 ns (doc/notes/tune_hold-settling.md). The first window opens about 73 ns after en, and the whole bench's window drift (the count difference between its two halves) is 0.03 counts or less at tt and slow and 0.52 counts at fast. |
+
+The stretch goals are missed where the table in section 5.2 says so. startup_stretch
+(10 ns) is met at tt and fast and missed at slow, where the start-up is 15.9 ns.
+phase_noise_stretch (-110 dBc/Hz) is missed at every corner by 2 to 3 dB, where
+the pairs, the tail and the varactor's gate bias share the noise.

@@ -96,10 +96,11 @@ samples at every corner, and every sample gives 8.
 | ss_bcs | 2 | 2 | 1.46 | 4 | 8 | 8 |
 | ff_hot_low | 2 | 2 | 1.61 | 4 | 8 | 8 |
 
-The prescaler bench also divides both inputs by 2 at ff_cold_high, ff_wcs,
-tt_wcs and tt_bcs. The buffer bench at the slow corner gives 497.7 mV at -40 C
-and 421.4 mV at 85 C, against 509.9 and 431.5 mV on the plain card. The RF card
-costs about 11 mV of that at 85 C.
+At the other crossings (ff_cold_high, ff_wcs, tt_wcs and tt_bcs) the prescaler
+bench gives 2 at both inputs and the chain bench 8 in all 10 samples. The
+buffer bench at the slow corner gives 497.7 mV at -40 C and 421.4 mV at 85 C,
+against 509.9 and 431.5 mV on the plain card. The RF card costs about 11 mV of
+that at 85 C.
 
 The supply currents of the divider bench at tt are compared below with the
 same bench on the first cut (buffer, div_cml, cml2cmos and both div_tspc
@@ -110,9 +111,13 @@ stages, while dividing).
 | vdd (mA) | 4.477 | 4.588 |
 | vddd (uA) | 284.8 | 289.7 |
 
-The wider converter tail leaks more in sleep. The chain alone, with en low,
-draws 162 nA at tt and 85 C against 97 nA before, and 658 nA at the fast corner
-against 424 nA (operating points of a scratch sleep deck).
+The current bench at tt (scratch run `signoff sim build/scratch/chain.toml
+current --corner tt`) gives 9.77 mA active (8.97 mA analog and drivers, 0.80 mA
+logic at 669 MHz) against 9.62 mA in the clean-clone run of commit 2961aae. The
+wider converter tail leaks more in sleep. The same run gives 0.791 uA of sleep
+current at 85 C against 0.712 uA. The chain alone, with en low, draws 162 nA at
+tt and 85 C against 97 nA before, and 658 nA at the fast corner against 424 nA
+(operating points of a scratch sleep deck).
 
 ## 6 Bench artefact
 

@@ -77,3 +77,12 @@ signoff/impetus_lo.toml buffer --corner CORNER`, 18 to 20 ns).
 The margin on the row is 28 mV, short of 30 mV. A further gain needs a
 smaller clock input on div_cml that still divides at fast, 85 C, or more gate
 drive than the input budget allows.
+
+## 6 RF card on the buffer pair
+
+These figures were taken with the buffer pair on the kit's plain MOS card. The
+pair now runs the RF card (rfmode = 1) and div_cml has 655 ohm loads
+(doc/notes/crossings-divider.md). A scratch run of the buffer bench at the
+slow corner then gave 497.7 mV at -40 C and 421.4 mV at 85 C, about 11 mV of
+the loss being the card's gate resistance. The datasheet gives the figures of
+the sign-off run.

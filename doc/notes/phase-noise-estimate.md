@@ -111,17 +111,14 @@ conductance.
 
 ## 5 Planted fault
 
-tests/faults/inductor_q_half.patch writes the inductor's series resistance for
-a Q of 5, which doubles it. Applied with patch -p1 to a copy of the tree in
-build/scratch/noise_fault/, the same scratch runs gave the figures below.
+The first planted fault wrote the inductor's series resistance for a Q of 5,
+which doubles it. Before tune_hold's transmission gate was widened it gave
+-104.30, -100.97 and -104.56 dBc/Hz at tt, slow and fast (scratch runs on a
+patched copy), caught at the slow corner alone, where the tune term also rose.
+With the wider gate the clean-clone run of commit 061e083 gave -104.59, -104.02
+and -104.65 dBc/Hz, so the fault was no longer caught.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| loaded Q | 3.52 | 3.55 | 3.47 |
-| swing (mV) | 461 | 440 | 512 |
-| phase noise (dBc/Hz) | -104.30 | -100.97 | -104.56 |
-
-The fault is caught at the slow corner alone, where the tune term also rises
-(code 3 at 0.538 V, 19.7 nV/rtHz at vctrl). At tt and fast it comes within
-0.6 dB of the limit. If tune_hold's transmission gate is widened, the fault
-must be checked again.
+tests/faults/inductor_q_third.patch now writes the resistance for a Q of 3.3,
+which triples it. Scratch runs of the noise bench on a patched copy gave a
+loaded Q of 2.7, a swing of 261 and 268 mV and -99.83 and -100.57 dBc/Hz at tt
+and slow, so the fault is caught at both. The fast corner was not run.
