@@ -9,9 +9,9 @@ rises it wakes from sleep, searches its 4-bit capacitor bank against a 50 MHz
 reference with the varactor held at mid-supply, raises done and hands the
 varactor to the radio's loop filter, all within 1.5 us of enable.
 
-The VCO is a complementary cross-coupled core on a 1.0 nH tank. The NMOS pair
-is DC-coupled over a 3.0 mA tail. The PMOS pair is AC-coupled and biased from
-the sensed tank common mode less a shift that follows the PMOS threshold, so it
+The VCO is a complementary cross-coupled core on a 1.0 nH tank. The NMOS pair is
+DC-coupled over a 3.0 mA tail. The PMOS pair is AC-coupled and biased from the
+sensed tank common mode less a shift that follows the PMOS threshold, so it
 needs only its saturation voltage at 1.08 V and -40 C. A binary-weighted MIM
 bank sets the band in steps of about 80 MHz, and an accumulation-mode MOS
 varactor tunes within the band. A CML buffer drives the LO outputs and a CML
@@ -101,8 +101,8 @@ while the divided clock does not run.
 
 ## 4 Operating conditions
 
-The macro is specified over the conditions below. The three sign-off corners
-and the crossings that were run outside CI are listed in section 5.
+The macro is specified over the conditions below. The three sign-off corners and
+the crossings that were run outside CI are listed in section 5.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -116,20 +116,19 @@ and the crossings that were run outside CI are listed in section 5.
 
 ### 5.1 Sources of the figures
 
-Every figure in this section comes from one run: the clean-clone run of
-.ci/run on commit 061e083 (signoff run signoff/impetus_lo.toml). vco_core,
-cap_bank and varactor are simulated from their extracted netlists (capacitance only,
-layout/extract.py) and the other blocks from their schematics. The Source
-column marks each row as extracted (its bench holds a drawn cell), schematic
-(it holds none), model (the Python model of section 5.4 with its own block
-simulations), RTL (lo_cal in Icarus) or flow (lo_cal after the kit's OpenROAD
-flow). The wake transients (whole, calibration, current) run the kit's plain
-MOS card, because its RF card made them too long for CI
-(doc/notes/rf-card-transient-runtime.md), and the whole bench's count is held
-to the model taken on the same card. Every other bench runs the RF card on the
-pairs, the bank switches and the buffer pair. The specification's corners are
-tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
-85 C, bcs passives).
+Every figure in this section comes from one run: the clean-clone run of .ci/run
+on commit 061e083 (signoff run signoff/impetus_lo.toml). vco_core, cap_bank and
+varactor are simulated from their extracted netlists (capacitance only,
+layout/extract.py) and the other blocks from their schematics. The Source column
+marks each row as extracted (its bench holds a drawn cell), schematic (it holds
+none), model (the Python model of section 5.4 with its own block simulations),
+RTL (lo_cal in Icarus) or flow (lo_cal after the kit's OpenROAD flow). The wake
+transients (whole, calibration, current) run the kit's plain MOS card, because
+its RF card made them too long for CI (doc/notes/rf-card-transient-runtime.md),
+and the whole bench's count is held to the model taken on the same card. Every
+other bench runs the RF card on the pairs, the bank switches and the buffer
+pair. The specification's corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 ### 5.2 Specification rows
 
@@ -197,20 +196,20 @@ They are listed below.
 
 ### 5.4 Frequency model
 
-The model (python/impetus_lo/model/frequency.py) starts from the AC resonance
-of the extracted tank with vco_core at its bias point and adds two
-large-signal terms. The swing-averaged capacitance of each block comes from
-runs that drive the blocks with the corner's swing through a floating source
-in place of the inductor, and the swing is the amplitude at which the blocks'
-in-phase current cancels the inductor's loss. The Groszkowski term follows
-from the loaded Q and the harmonics of the core current in the same runs:
+The model (python/impetus_lo/model/frequency.py) starts from the AC resonance of
+the extracted tank with vco_core at its bias point and adds two large-signal
+terms. The swing-averaged capacitance of each block comes from runs that drive
+the blocks with the corner's swing through a floating source in place of the
+inductor, and the swing is the amplitude at which the blocks' in-phase current
+cancels the inductor's loss. The Groszkowski term follows from the loaded Q and
+the harmonics of the core current in the same runs:
 
     f = f_ac (1 - dC / (2 C)) (1 + df_G / f)
     df_G / f = -1 / (2 Q^2) * sum over n >= 2 of n^2 / (n^2 - 1) * (I_n / I_1)^2
 
-The model is never fitted to the transients that it is compared with. Its
-terms at code 8 and its agreement with free-running transients of the same
-tank at codes 0, 8 and 15 are listed below.
+The model is never fitted to the transients that it is compared with. Its terms
+at code 8 and its agreement with free-running transients of the same tank at
+codes 0, 8 and 15 are listed below.
 
 | Term | tt | slow | fast |
 |---|---|---|---|
@@ -231,26 +230,28 @@ tank at codes 0, 8 and 15 are listed below.
 | model error at code 8 (%) | 0.0637 | 0.0075 | 0.1754 |
 | model error at code 15 (%) | -0.0225 | 0.0263 | -0.0218 |
 
-The pairs hold less capacitance averaged over the swing than at the bias
-point, so the oscillation runs above the AC resonance, and the Groszkowski term
-is a tenth of that or less. On the plain MOS card that the wake transients use,
-the core loses about 12 fF instead of 30 fF. The model then stands 0.3 to
-0.4 % above the first window of the whole macro (+0.32 % at tt, +0.27 % at slow and +0.40 % at fast), against 0.2 % that
-the count budget allows. The count row holds at every corner, with no count
-to spare at fast. The gap lies between the tank alone and the macro: loading the
-buffer with div_cml and holding vctrl with tune_hold moved the model by less
-than 0.05 % (scratch model runs at tt on the plain card).
+The pairs hold less capacitance averaged over the swing than at the bias point,
+so the oscillation runs above the AC resonance, and the Groszkowski term is a
+tenth of that or less. On the plain MOS card that the wake transients use, the
+core loses about 12 fF instead of 30 fF. The model then stands above the first
+window of the whole macro by 0.32 % at tt, 0.27 % at slow and 0.40 % at fast,
+against the 0.2 % that the count budget allows. The count row holds at every
+corner, with no count to spare at fast. In scratch runs at tt on the plain card,
+the tank alone oscillated 0.15 % below the model and the macro's first window a
+further 0.17 % below the tank alone. Loading the buffer with div_cml or holding
+vctrl with tune_hold moved the model by less than 0.05 %, so the macro's share
+of the gap is not explained yet.
 
 ### 5.5 Phase noise
 
 Phase noise is a Leeson estimate (python/impetus_lo/model/phase_noise.py) from
 the tank's loaded Q, the swing and the noise densities that .noise gives at the
 bias point, with the FM paths of the tune node and of the varactor's gate bias.
-ngspice has no periodic noise analysis, so it is an estimate. It takes the
-pairs as noisy over the whole period and counts their output conductance as
-tank loss, so its loaded Q (about 5) is lower than the model's (about 8, core
-left out), and both choices overstate the noise. The
-estimate at 1 MHz from 5.5 GHz and its sources are listed below.
+ngspice has no periodic noise analysis, so it is an estimate. It takes the pairs
+as noisy over the whole period and counts their output conductance as tank loss,
+so its loaded Q (about 5) is lower than the model's (about 8, core left out),
+and both choices overstate the noise. The estimate at 1 MHz from 5.5 GHz and its
+sources are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -268,15 +269,15 @@ estimate at 1 MHz from 5.5 GHz and its sources are listed below.
 
 ### 5.6 Calibration and logic
 
-The full calibration on transistors at tt (calibration bench, lo_cal as RTL
-in d_cosim, the code lines driven by kit cells) searches codes 8, 12, 10 and 9 and ends on code
-9. done rises 1.454 us after en, and the final frequency of 5.276 GHz
-lies 0.31 band steps from 5.3 GHz.
+The full calibration on transistors at tt (calibration bench, lo_cal as RTL in
+d_cosim, the code lines driven by kit cells) tries codes 8, 12, 10 and 9 and
+ends on code 9. done rises 1.454 us after en, and the final frequency of 5.276
+GHz lies 0.31 band steps from 5.3 GHz.
 
-The search bench runs the RTL in Icarus against a divided clock that follows
-the model's frequency at the code that the RTL drives, with en at 20 phases
-across the ref_clk period. Its worst enable-to-done time is 1.463 us at
-every corner, and its residual is 0.20, 0.07 and 0.50 band steps at tt, slow and fast.
+The search bench runs the RTL in Icarus against a divided clock that follows the
+model's frequency at the code that the RTL drives, with en at 20 phases across
+the ref_clk period. Its worst enable-to-done time is 1.463 us at every corner,
+and its residual is 0.20, 0.07 and 0.50 band steps at tt, slow and fast.
 
 The logic testbench (tests/logic/) searches the model's tables at the three
 corners (tests/cases/model_table_*.txt, written by python/logic_tables.py) and
@@ -284,11 +285,11 @@ twelve made-up tables with steps of 60 to 170 MHz and targets on band edges,
 each at 10 phases of en. It also covers no divided clock, short low pulses on
 en, a divided clock starting 50 ns and 200 ns after en, a sweep of en across the
 ref_clk period, the order of bank changes and each window's count against an
-edge count of its own. It prints 0 failures, and the reset test finds
-0 unknown outputs after reset.
+edge count of its own. No case fails, and the reset test finds no unknown output
+after reset.
 
-lo_cal passes the kit's OpenROAD flow (flow/run_flow.sh) with 0 routing
-violations. Timed one corner at a time with a 5 % derate, the worst setup slack
+lo_cal passes the kit's OpenROAD flow (flow/run_flow.sh) with no routing
+violation. Timed one corner at a time with a 5 % derate, the worst setup slack
 is 0.140 ns (slow Liberty, 1.08 V) and the worst hold slack 0.122 ns (fast
 Liberty) with the divided clock at 750 MHz and ref_clk at 50 MHz. The count is
 formed without an adder, because the upper bits are snapshot with their pending
@@ -298,8 +299,8 @@ corner by 33 to 79 ps (scratch flow runs).
 ## 6 Typical curves
 
 The curves below are drawn by python/plot_datasheet.py and
-python/plot_calibration.py (`make plots`, `make calibration`) from the
-waveforms and figures of the run named in section 5.
+python/plot_calibration.py (`make plots`, `make calibration`) from the waveforms
+and figures of the run named in section 5.
 
 The model's mid-supply frequency per code at the three corners is shown below
 (search bench tables). The dashed line is 5.3 GHz.
@@ -328,9 +329,9 @@ upconversion out.
 vco_core, cap_bank and varactor are drawn by one Magic Tcl script each
 (layout/). The pair rows are interdigitated in an ABBA order with dummies at
 their ends, the bank's tank_n side is the mirror image of its tank_p side, and
-the inductor stays a lumped model outside the drawn core. Each cell passes its own configuration with zero DRC errors in
-the kit's deck, an LVS match and one row on a bench that holds the cell alone.
-The sizes are listed below.
+the inductor stays a lumped model outside the drawn core. Each cell passes its
+own configuration with zero DRC errors in the kit's deck, an LVS match and one
+row on a bench that holds the cell alone. The sizes are listed below.
 
 | Cell | Size (um) | Row on its own bench |
 |---|---|---|
@@ -347,9 +348,9 @@ writes.
 
 ## 8 Design review in brief
 
-The plan and the first transistor cut were reviewed for faults. The full
-record, with each failing case and its fix, is doc/design_review.rst. Its
-findings and the rows or benches that cover them are summarised below.
+The plan and the first transistor cut were reviewed for faults. The full record,
+with each failing case and its fix, is doc/design_review.rst. Its findings and
+the rows or benches that cover them are summarised below.
 
 | No. | Finding | Fix | Covered by |
 |---|---|---|---|
@@ -386,16 +387,16 @@ findings and the rows or benches that cover them are summarised below.
 Two project rows are missed after three recorded attempts each. Both hold
 budgets of the plan that the specification's own rows do not need, because the
 start-up and the first count that they serve are met at every corner. Their
-attempts are recorded in the notes named below, and both stay in
-signoff/pending with their best figures. Their figures in the run of section 5 are listed
-below.
+attempts are recorded in the notes named below, and both stay in signoff/pending
+with their best figures. Their figures in the run of section 5 are listed below.
 
 | Row | Limit | tt | slow | fast | Why it is out of reach |
 |---|---|---|---|---|---|
 | tail_on | 3 ns max | 8.14 ns | 19.0 ns | 8.28 ns | The tail's reference sits under a replica of the pair and waits for the tank common mode, which settles through the PMOS shift divider. A 300 uA diode on its own gate node reached 4.5 ns but gave a tail current spread of 2.4 to 4.3 mA (doc/notes/dr-8-tail-timing.md). Start-up stays within its 20 ns at every corner. |
 | hold_settle | 10 ns max | 53.0 ns | 53.0 ns | 53.0 ns | The varactor's gate bias falls from vdd to vdd/3 after en with a time constant near 25 ns and couples through the gate-to-well capacitance into vctrl. A stiffer divider and a bypassed filter left vctrl 17 mV off at 57 ns (doc/notes/tune_hold-settling.md). The first window opens about 73 ns after en, and the whole bench's window drift (the count difference between its two halves) is 0.03 counts or less at tt and slow and 0.52 counts at fast. |
 
-The stretch goals are missed where the table in section 5.2 says so. startup_stretch
-(10 ns) is met at tt and fast and missed at slow, where the start-up is 15.9 ns.
-phase_noise_stretch (-110 dBc/Hz) is missed at every corner by 2 to 3 dB, where
-the pairs, the tail and the varactor's gate bias share the noise.
+The stretch goals are missed where the table in section 5.2 says so.
+startup_stretch (10 ns) is met at tt and fast and missed at slow, where the
+start-up is 15.9 ns. phase_noise_stretch (-110 dBc/Hz) is missed at every corner
+by 2 to 3 dB. The pairs, the tail and the varactor's gate bias carry most of the
+noise there.
