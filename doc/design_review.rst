@@ -293,8 +293,9 @@ the sign-off run listed in doc/datasheet.md.
        blocks with the corner's swing through a floating source in place of
        the inductor, and the Groszkowski shift from the loaded Q and the core
        current's harmonics. The swing is the amplitude at which the blocks'
-       in-phase current cancels the inductor's loss. The capacitance term is
-       +1.4 to +2.8 % (the pairs lose about 30 fF at the swing), the
-       Groszkowski term -0.01 to -0.06 %.
+       in-phase current cancels the inductor's loss. In the clean-clone run
+       of commit 061e083 (bench agreement, codes 0, 8 and 15 at every corner)
+       the capacitance term is +1.15 to +2.76 % (the core loses 20 to 39 fF
+       at the swing) and the Groszkowski term -0.01 to -0.06 %.
      - model_agreement row (bench agreement, codes 0, 8 and 15 at every
        corner); count row (bench whole)

@@ -151,7 +151,12 @@ cores (4327 s, measured around .ci/run with an empty HOME). It stopped at the
 macro's faults check (section 3), so vco_core and varactor were not run in it.
 They passed in the clean-clone run of commit 2961aae, and neither cell, its
 layout script nor its bench has changed since. The calibration transient and
-the current bench (about 60 minutes each) are the longest runs.
+the current bench (about 60 minutes each) are the longest runs. The clean-clone
+run of commit 3bdb5b3, with the doubled-resistance fault replaced by a tripled
+one, took 67.8 minutes (4070 s, same measure) and exited 0: the macro ended in
+SIGNOFF OPEN with only tail_on and hold_settle open, vco_core, cap_bank and
+varactor in SIGNOFF PASS, and all four planted faults caught (the inductor
+fault at -99.8, -100.6 and -99.9 dBc/Hz at tt, slow and fast).
 
 ## 5 Open items
 
