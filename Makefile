@@ -84,14 +84,26 @@ flow:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# pytest exits 5 when it collects nothing, which must fail here as well
+# pytest exits 5 when it collects nothing, which must fail here as well.
+# The drawn cells' configurations run beside the macro's, whose calibration
+# transient leaves most cores idle for its last half hour. Each log is printed
+# whole once its run ends, and any run that fails fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists rtl layout
 	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & \
+	  eval "pid_$$name=$$!"; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  eval "wait \$$pid_$$name" || status=1; \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Main job: calibration at the typical corner
@@ -110,14 +122,14 @@ calibration: netlists rtl layout
 CROSS_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_bcs ff_wcs tt_wcs tt_bcs
 CROSS_BENCHES := vco bias_loops bias_timing tuning varactor_cv hold buffer \
                  prescaler chain gate_noise
-CROSS_JOBS    ?= 6
+CROSS_JOBS    ?= 4
 
 crossings: netlists rtl layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	  echo "$$bench $$corner"; done; done | \
-	  xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim crossings/impetus_lo_crossings.toml $$0 \
-	    --corner $$1 --out build/crossings/$$0@$$1 > build/crossings/$$0@$$1.log 2>&1; true'
+	  xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim -j 1 crossings/impetus_lo_crossings.toml $$0 \
+	    --corner $$1 --samples 0 --out build/crossings/$$0@$$1 > build/crossings/$$0@$$1.log 2>&1; true'
 	$(PYTHON) python/crossings_table.py build/crossings doc/crossings.md \
 	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"
 

@@ -14,15 +14,16 @@ Vdd        vdd      0  {vdd}
 Vbuffer    vdd      vdd_buffer  0
 Vdivider   vdd      vdd_divider 0
 
-Ibuffer    vdd      ibias_buffer  50u
-Rbuffer    vdd      ibias_buffer  1Meg
-Idivider   vdd      ibias_divider 50u
-Rdivider   vdd      ibias_divider 1Meg
-
 Ven        en_src   0  pulse(0 {vdd} 0.2n 50p 50p 1 2)
-Ven_b      enb_src  0  pulse({vdd} 0 0.2n 50p 50p 1 2)
 Ren        en_src   en   100
-Renb       enb_src  enb  100
+
+Iref       0        iref  50u
+Xbias      iref en enb nbias ibias_buffer ibias_divider ibias_c2c vdd 0 tail_bias
+
+* Absent blocks stand in as their bias diodes (vco_core's tail reference sits
+* near 0.39 V at 250 uA at tt)
+Rcore      nbias      0  1.6k
+Rc2c       ibias_c2c  0  20k
 
 * ------------------------------------------------------------------------------
 * VCO stand-in, tank impedance and wiring
@@ -53,8 +54,8 @@ XCnext_n   div_n    0  cap_cmim w=1.8u l=1.8u m=1
 * Transient and figures
 * ------------------------------------------------------------------------------
 
-* The tail mirror gate takes about 10 ns to charge from the 50 uA reference,
-* so the figures are read after 18 ns.
+* The tail mirror gate takes about 10 ns to charge from tail_bias, so the
+* figures are read after 18 ns.
 
 .control
 let period = 1/5.6e9

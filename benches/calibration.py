@@ -19,6 +19,11 @@ TARGET_HZ = 5.3e9
 # done may come 1.486 us after en, which leaves 64 ns at the final code
 FINAL_SPAN = 30e-9
 
+# trap at 4 ps is a forty-seventh of the code-8 period and takes the run from
+# about an hour to about half; a run at 2.8 ps gave the same code sequence and
+# done time (doc/notes/calibration-step.md)
+STEP = 4e-12
+
 
 def main():
     folder = spice.work_dir()
@@ -37,7 +42,7 @@ def main():
     deck = wake_deck("whole macro calibrating", T_EN, T_STOP,
                      ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(done)"]
                      + ["v(%s)" % bit for bit in CODE_BITS + COUNT_BITS],
-                     control)
+                     control, step=STEP, klu=True)
     figures, _ = spice.run(deck, "calibration", expect=["t_done", "code_undefined_ns"] + CODE_BITS)
 
     settle = figures["t_done"] - T_EN

@@ -6,9 +6,10 @@
 * ------------------------------------------------------------------------------
 * Tank stand-in
 * ------------------------------------------------------------------------------
-* 6.3 GHz is the most that the extracted VCO reaches and 0.5 V the least peak
-* differential swing that the vco_swing rows allow.
-.param fin    = 6.3e9
+* ftop is the model's highest large-signal frequency plus 3 %, and 0.5 V the
+* least peak differential swing that the vco_swing rows allow
+.param ftop   = 6.6e9
+.param fin    = {ftop}
 .param swing  = 0.5
 .param cm     = 0.9
 
@@ -22,15 +23,13 @@ vbias  vbias  0 {vdd}
 
 ven    en_s   0 pwl(0 0 0.5n 0 0.55n {vdd})
 ren    en_s   en 100
-venb   enb_s  0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
-renb   enb_s  enb 100
 
-ibuf   vbias  ib_buf pwl(0 0 0.5n 0 0.55n 50u)
-rbuf   vbias  ib_buf 1meg
-idiv   vbias  ib_div pwl(0 0 0.5n 0 0.55n 50u)
-rdiv   vbias  ib_div 1meg
-ic2c   vbias  ib_c2c pwl(0 0 0.5n 0 0.55n 25u)
-rc2c   vbias  ib_c2c 1meg
+iref   0      iref 50u
+xbias  iref en enb nbias ib_buf ib_div ib_c2c vbias vss tail_bias
+
+* vco_core's tail reference stands in as its bias diode (about 0.39 V at
+* 250 uA, tt)
+rcore  nbias  0 1.6k
 
 bsrcp  srcp   0 v = {cm} + {swing/2} * sin(2 * pi * {fin} * time)
 bsrcn  srcn   0 v = {cm} - {swing/2} * sin(2 * pi * {fin} * time)
@@ -51,8 +50,10 @@ cload  quarter 0 10f
 
 .save v(vddd) v(srcp) v(srcn) v(quarter)
 
+.csparam ftop = {ftop}
+
 .control
-let maxstep = 1 / 6.3e9 / 60
+let maxstep = 1 / ftop / 60
 tran 1p 40n 0 $&maxstep
 
 * tank edges counted over eight div8 periods, from its 6th to its 14th edge

@@ -18,6 +18,10 @@ LOGIC = os.path.join(ROOT, "build", "logic", "lo_cal_cells.spice")
 T_EN = 10e-9
 WINDOW = (70e-9, 120e-9)
 
+# Done comes at most 1.5 us after en, then 100 ns are averaged from 10 ns on
+DONE_MAX = 1.5e-6
+AFTER_DONE = (10e-9, 110e-9)
+
 
 def includes():
     for path in (KIT_CELLS, LOGIC):
@@ -30,12 +34,15 @@ def includes():
 
 def sleep_current():
     """Settled sleep with en low, iref off and ref_clk running."""
+    # Only the ref_clk edges move in sleep, and they are breakpoints, so the
+    # step may grow to 1 ns in between. KLU and the long step give the same
+    # figure as the default solver at 50 ps to 0.2 %.
     deck = "\n".join(
         ["* sleep current", spice.corner_header(rf=False)] + includes()
         + [".include %s/benches/circuit/sleep.cir" % ROOT,
-           ".option method=trap", ".control"]
+           ".option method=trap klu", ".control"]
         + hot_model_fix("xdut.xvar")
-        + ["tran 20p 300n 0 50p",
+        + ["tran 20p 300n 0 1n",
            "meas tran sleep_vdd  avg i(vsup)  from=200n to=300n",
            "meas tran sleep_vddd avg i(vsupd) from=200n to=300n",
            "let sleep_ua = -(sleep_vdd + sleep_vddd)*1e6",
@@ -69,45 +76,75 @@ def analog_current():
     return figures["analog_ma"], figures["div_hz"]
 
 
-def logic_current(div_hz):
-    """lo_cal as kit cells, clocked at the divided clock of the analog run."""
-    start, stop = WINDOW
+def logic_deck(title, div_hz):
+    """lo_cal alone as kit cells, with ref_clk at 50 MHz and en at T_EN."""
     period = 1.0 / div_hz
+    return (["* " + title, spice.corner_header(rf=False)] + includes()
+            + ["vsupd vddd 0 {vddd}",
+               "vref  ref_s 0 pulse(0 {vddd} 3n 100p 100p 9.9n 20n)",
+               "rref  ref_s ref_clk 50",
+               "ven   en_s 0 pwl(0 {vddd/2} 1n {vddd/2} 1.1n 0 %g 0 %g {vddd})"
+               % (T_EN, T_EN + 100e-12),
+               "ren   en_s en 100",
+               "vdiv  div_s 0 pulse(0 {vddd} 0 30p 30p %g %g)"
+               % (period / 2 - 30e-12, period),
+               "rdiv  div_s div_clk 50",
+               "xcal  ref_clk en div_clk code3 code2 code1 code0 hold done",
+               "+     count8 count7 count6 count5 count4 count3 count2 count1 count0",
+               "+     vddd 0 lo_cal_cells"]
+            + ["c%s %s 0 10f" % (node, node) for node in
+               ("code3", "code2", "code1", "code0", "hold", "done")])
+
+
+def logic_current(div_hz):
+    """lo_cal as kit cells through a whole search, at the analog run's clock.
+
+    Returns the supply current in mA while counting and after done, and the
+    time of done after en.
+    """
+    start, stop = WINDOW
+    after_start, after_stop = AFTER_DONE
+    # The search is 12 times as long as the counting window, so the run takes
+    # KLU and a 50 ps step. Over the counting window this gives the figure of
+    # the default solver at a 10 ps step to 0.1 %.
     deck = "\n".join(
-        ["* lo_cal current while counting", spice.corner_header(rf=False)] + includes()
-        + ["vsupd vddd 0 {vddd}",
-           "vref  ref_s 0 pulse(0 {vddd} 3n 100p 100p 9.9n 20n)",
-           "rref  ref_s ref_clk 50",
-           "ven   en_s 0 pwl(0 {vddd/2} 1n {vddd/2} 1.1n 0 %g 0 %g {vddd})"
-           % (T_EN, T_EN + 100e-12),
-           "ren   en_s en 100",
-           "vdiv  div_s 0 pulse(0 {vddd} 0 30p 30p %g %g)"
-           % (period / 2 - 30e-12, period),
-           "rdiv  div_s div_clk 50",
-           "xcal  ref_clk en div_clk code3 code2 code1 code0 hold done",
-           "+     count8 count7 count6 count5 count4 count3 count2 count1 count0",
-           "+     vddd 0 lo_cal_cells"]
-        + ["c%s %s 0 10f" % (node, node) for node in
-           ("code3", "code2", "code1", "code0", "hold", "done")]
-        + [".save i(vsupd)", ".control", "tran 10p %g 0 10p" % stop,
+        logic_deck("lo_cal current while counting and after done", div_hz)
+        + [".option klu", ".save i(vsupd) v(done)", ".control",
+           "tran 10p %g 0 50p" % (T_EN + DONE_MAX + after_stop),
            "meas tran logic_vddd avg i(vsupd) from=%g to=%g" % (start, stop),
            "let logic_ma = -logic_vddd*1e3",
-           'echo "logic_ma = $&logic_ma"', ".endc", ".end"])
-    figures, _ = spice.run(deck, "logic", expect=["logic_ma"])
-    return figures["logic_ma"]
+           'echo "logic_ma = $&logic_ma"',
+           "meas tran done_at when v(done)=%g rise=1" % (supply() / 2),
+           "let done_ns = (done_at - %g)*1e9" % T_EN,
+           'echo "done_ns = $&done_ns"',
+           "let after_from = done_at + %g" % after_start,
+           "let after_to = done_at + %g" % after_stop,
+           "meas tran after_vddd avg i(vsupd) from=$&after_from to=$&after_to",
+           "let after_ma = -after_vddd*1e3",
+           'echo "after_ma = $&after_ma"', ".endc", ".end"])
+    figures, _ = spice.run(deck, "logic", expect=["logic_ma", "done_ns", "after_ma"])
+    if not 0 < figures["done_ns"] <= DONE_MAX * 1e9:
+        raise spice.SimulationError("lo_cal as kit cells gave done %g ns after en"
+                                    % figures["done_ns"])
+    return figures["logic_ma"], figures["after_ma"], figures["done_ns"]
 
 
 def main():
-    print("sleep_ua = %.4f" % sleep_current())
+    # The sleep row is judged at 85 C alone and the active row at 27 C alone,
+    # so each run leaves out the other part
+    if float(os.environ["SIGNOFF_TEMP"]) >= 50:
+        print("sleep_ua = %.4f" % sleep_current())
+        return
 
-    # The active row is judged at 27 C alone, so hot runs leave it out
-    if float(os.environ["SIGNOFF_TEMP"]) < 50:
-        analog, div_hz = analog_current()
-        logic = logic_current(div_hz)
-        print("active_analog_ma = %.3f" % analog)
-        print("active_logic_ma = %.3f" % logic)
-        print("div8_mhz = %.1f" % (div_hz / 1e6))
-        print("active_ma = %.3f" % (analog + logic))
+    analog, div_hz = analog_current()
+    logic, after, done_ns = logic_current(div_hz)
+    print("active_analog_ma = %.3f" % analog)
+    print("active_logic_ma = %.3f" % logic)
+    print("div8_mhz = %.1f" % (div_hz / 1e6))
+    print("active_ma = %.3f" % (analog + logic))
+    print("logic_done_ns = %.1f" % done_ns)
+    print("logic_after_done_ma = %.3f" % after)
+    print("after_done_ma = %.3f" % (analog + after))
 
 
 if __name__ == "__main__":

@@ -6,10 +6,11 @@
 * ------------------------------------------------------------------------------
 * Tank stand-in
 * ------------------------------------------------------------------------------
-* 6.3 GHz is the most that the extracted VCO reaches and 0.5 V the least peak
-* differential swing that the vco_swing rows allow. The sine stops at tsleep
-* and holds its value, as a sleeping VCO would.
-.param fin    = 6.3e9
+* ftop is the model's highest large-signal frequency plus 3 %, and 0.5 V the
+* least peak differential swing that the vco_swing rows allow. The sine stops
+* at tsleep and holds its value, as a sleeping VCO would.
+.param ftop   = 6.6e9
+.param fin    = {ftop}
 .param swing  = 0.5
 .param cm     = 0.9
 .param tsleep = 40n
@@ -24,16 +25,15 @@ vbias  vbias  0 {vdd}
 
 ven    en_s   0 pwl(0 0 0.5n 0 0.55n {vdd} {tsleep} {vdd} {tsleep + 50p} 0)
 ren    en_s   en 100
-venb   enb_s  0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 {tsleep} 0 {tsleep + 50p} {vdd})
-renb   enb_s  enb 100
 
-* The bias has its own supply, so its shunt resistors are not counted in sleep.
-ibuf   vbias  ib_buf pwl(0 0 0.5n 0 0.55n 50u {tsleep} 50u {tsleep + 50p} 0)
-rbuf   vbias  ib_buf 1meg
-idiv   vbias  ib_div pwl(0 0 0.5n 0 0.55n 50u {tsleep} 50u {tsleep + 50p} 0)
-rdiv   vbias  ib_div 1meg
-ic2c   vbias  ib_c2c pwl(0 0 0.5n 0 0.55n 25u {tsleep} 25u {tsleep + 50p} 0)
-rc2c   vbias  ib_c2c 1meg
+* The bias has its own supply, so tail_bias is not counted in sleep. iref
+* keeps flowing in sleep, where tail_bias sinks it.
+iref   0      iref 50u
+xbias  iref en enb nbias ib_buf ib_div ib_c2c vbias vss tail_bias
+
+* vco_core's tail reference stands in as its bias diode (about 0.39 V at
+* 250 uA, tt)
+rcore  nbias  0 1.6k
 
 bsrcp  srcp   0 v = {cm} + {swing/2} * sin(2 * pi * {fin} * min(time, {tsleep}))
 bsrcn  srcn   0 v = {cm} - {swing/2} * sin(2 * pi * {fin} * min(time, {tsleep}))
@@ -54,14 +54,17 @@ cload  quarter 0 10f
 
 .save v(vddd) v(srcp) v(srcn) v(div2_p) v(div2_n) v(quarter) i(vdd) i(vddd)
 
+.option klu
+.csparam ftop = {ftop}
+
 .control
-let maxstep = 1 / 6.3e9 / 60
+let maxstep = 1 / ftop / 60
 let worst   = 0
 
 * Sleep is entered at four points one div_cml output period apart, so that
 * both TSPC stages go to sleep from each of their states.
 foreach shift 0 1 2 3
-  let entry = 40e-9 + 2 * $shift / 6.3e9
+  let entry = 40e-9 + 2 * $shift / ftop
   alterparam tsleep = $&entry
   reset
   tran 1p 290n 0 $&maxstep

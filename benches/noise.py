@@ -2,6 +2,7 @@
 # noise.py  Phase noise at 1 MHz from 5.5 GHz
 # ------------------------------------------------------------------------------
 
+import contextlib
 import math
 import os
 import sys
@@ -12,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                 "..", "python"))
 
 from impetus_lo import spice  # noqa: E402
-from impetus_lo.model import phase_noise  # noqa: E402
+from impetus_lo.model import frequency, phase_noise  # noqa: E402
 from impetus_lo.wake import hot_model_fix, supply  # noqa: E402
 
 TARGET = 5.5e9
@@ -21,6 +22,8 @@ TUNE_MARGIN = 0.2
 TUNE_STEP = 0.05
 KICK_STOP = 10e-9
 SWING_FROM = 7.5e-9
+TRIAL_SPREAD = 0.04
+TAIL_STEP = 10e-6
 
 PAIRS = ["n.xcore.xm%d.nsg13_lv_%smos" % (index, kind)
          for index, kind in ((1, "n"), (2, "n"), (3, "p"), (4, "p"))]
@@ -74,6 +77,9 @@ cshn   short_n 0 1a
 hsp    sense_p 0 vsp 1
 hsn    sense_n 0 vsn 1
 hsm    sense_m 0 vsn -1
+
+* a current into the tail's reference, for the swing's sensitivity
+itail  0 nbias dc 0
 
 * gate common mode, and a current that moves the gate bias
 igate  0 xvar.gate_bias dc 0
@@ -190,7 +196,8 @@ def contribution(vectors, device, path):
 def measure_tank(code, tune, vdd):
     folder = spice.work_dir()
     raw = {name: os.path.join(folder, "noise_%s.raw" % name)
-           for name in ("devices", "tail", "tune", "gate")}
+           for name in ("devices", "tail", "tune", "gate", "tail_own",
+                        "tail_gate")}
     control = code_lines(code, vdd) + [
         "alter vloop dc = %g" % tune,
         "set filetype=ascii",
@@ -199,10 +206,14 @@ def measure_tank(code, tune, vdd):
         "let gm_p = @%s[gm]" % PAIRS[2],
         "let inductance = @l.xind.l1[inductance]",
         "let gate_v0 = v(gate_cm)",
+        "let tail_i0 = @%s[ids]" % TAIL,
+        "let tail_gm = @%s[gm]" % TAIL,
         'echo "gm_n = $&gm_n"',
         'echo "gm_p = $&gm_p"',
         'echo "inductance = $&inductance"',
         'echo "gate_v0 = $&gate_v0"',
+        'echo "tail_i0 = $&tail_i0"',
+        'echo "tail_gm = $&tail_gm"',
     ] + resonance_lines("fres", TARGET - 0.3e9, TARGET + 0.3e9, 601) + [
         "let y = 1/(2*(v(tank_p) - v(tank_n)))",
         "let y_real = real(y)",
@@ -222,6 +233,14 @@ def measure_tank(code, tune, vdd):
         "destroy",
         "alter igate dc = 0",
 
+        # tail current with its reference raised
+        "alter itail dc = %g" % TAIL_STEP,
+        "op",
+        "let tail_i1 = @%s[ids]" % TAIL,
+        'echo "tail_i1 = $&tail_i1"',
+        "destroy",
+        "alter itail dc = 0",
+
         # device noise with the tank lines at AC ground
         "alter cshp = 1",
         "alter cshn = 1",
@@ -229,6 +248,8 @@ def measure_tank(code, tune, vdd):
         "write %s all" % raw["devices"],
         "noise v(sense_p,sense_m) iacp lin 1 %g %g 1" % (2 * TARGET, 2 * TARGET),
         "write %s all" % raw["tail"],
+        "noise v(sense_p,sense_m) iacp lin 1 %g %g 1" % (OFFSET, OFFSET),
+        "write %s all" % raw["tail_own"],
         "alter cshp = 1e-18",
         "alter cshn = 1e-18",
 
@@ -237,6 +258,8 @@ def measure_tank(code, tune, vdd):
         "write %s all" % raw["tune"],
         "noise v(gate_cm) vloop lin 1 %g %g" % (OFFSET, OFFSET),
         "write %s all" % raw["gate"],
+        "noise v(nbias) vloop lin 1 %g %g" % (OFFSET, OFFSET),
+        "write %s all" % raw["tail_gate"],
 
         # swing of a short oscillating run
         "tran %g %g 0 %g" % (1 / TARGET / 60, KICK_STOP, 1 / TARGET / 60),
@@ -248,12 +271,61 @@ def measure_tank(code, tune, vdd):
         'echo "v_low = $&v_low"',
         'echo "v_early = $&v_early"',
     ]
-    expect = ["gm_n", "gm_p", "inductance", "gate_v0", "fres", "g_net", "h_p",
-              "gate_v1", "fres_gate", "v_high", "v_low", "v_early"]
+    expect = ["gm_n", "gm_p", "inductance", "gate_v0", "tail_i0", "tail_gm",
+              "fres", "g_net", "h_p", "gate_v1", "fres_gate", "tail_i1",
+              "v_high", "v_low", "v_early"]
     figures, _ = spice.run(deck("tank at code %d" % code, control), "noise_tank",
                            expect=expect)
     vectors = {name: read_raw(path) for name, path in raw.items()}
     return figures, vectors, raw
+
+
+# ------------------------------------------------------------------------------
+# Swing and frequency against the tail current
+# ------------------------------------------------------------------------------
+
+# frequency.py builds every driven deck from its tank(). The tail's reference
+# is raised by swapping in a tank() with one more source, so both tail
+# currents run through exactly the same deck and analysis.
+@contextlib.contextmanager
+def raised_tail(current):
+    plain = frequency.tank
+
+    def tank(inductor):
+        lines = plain(inductor)
+        if not any(line.split()[:1] == ["xbias"] and "nbias" in line.split()
+                   for line in lines):
+            raise spice.SimulationError("no tail_bias driving nbias in the model's tank")
+        return lines + ["itail  0 nbias dc %g" % current]
+
+    frequency.tank = tank
+    try:
+        yield
+    finally:
+        frequency.tank = plain
+
+
+def swing_trials(code, tune, swing):
+    """Driven tank at two swings about the corner's, at two tail currents.
+
+    The model's own AC tank and driven runs are used, so the sensitivities
+    come from the describing function and the model's terms, and not from
+    an oscillating run.
+    """
+    small = frequency.ac_tank([code], tune, True, "noise_swing_ac")[code]
+    points = [(code, small["f_ac"], swing * (1 + side * TRIAL_SPREAD))
+              for side in (-1, 1)]
+    plain = frequency.driven_tank(points, tune, True, "noise_swing_plain")
+    with raised_tail(TAIL_STEP):
+        raised = frequency.driven_tank(points, tune, True, "noise_swing_raised")
+    amplitudes = [large["amplitude"] for large in plain]
+    return {
+        "amplitudes": amplitudes,
+        "plain": ([frequency.net_conductance(small, large) for large in plain],
+                  [frequency.terms(small, large)["frequency"] for large in plain]),
+        "raised": ([frequency.net_conductance(small, large) for large in raised],
+                   [frequency.terms(small, large)["frequency"] for large in raised]),
+    }
 
 
 def corner_temperature():
@@ -294,15 +366,32 @@ def main():
     tune_noise = vectors["tune"]["onoise_spectrum"]
     gate_noise = vectors["gate"]["onoise_spectrum"]
 
+    # tail current at the offset: the whole noise at its gate, and its own
+    # drain noise as it reaches the tank lines through the pairs
+    tail_gate = vectors["tail_gate"]["onoise_spectrum"]
+    tail_own = contribution(vectors["tail_own"], TAIL, raw["tail_own"])
+    tail_density = math.hypot(figures["tail_gm"] * tail_gate, tail_own)
+
+    # swing and frequency against the tail current
+    trials = swing_trials(code, tune, swing)
+    tail_step = figures["tail_i1"] - figures["tail_i0"]
+    swing_slope, frequency_slope = phase_noise.tail_slopes(
+        trials["amplitudes"], trials["plain"], trials["raised"], tail_step)
+    model_swing, _ = phase_noise.steady_state(trials["amplitudes"], *trials["plain"])
+    tail_path = phase_noise.tail_fm(tail_density, swing_slope, frequency_slope)
+
     result = phase_noise.leeson(
         inductance, q_loaded, frequency, swing, OFFSET,
         currents={"pairs": pairs, "tail": phase_noise.folded_tail(tail)},
         voltages={"tune": (tune_noise, kvco), "gate": (gate_noise, kgate)},
+        modulations={"tail_fm": tail_path},
         temperature=temperature)
 
     print("estimate: Leeson from .noise densities at the bias point, "
           "because ngspice has no periodic noise analysis")
     print("swing: peak of a %g ns oscillating run from a kick" % (KICK_STOP * 1e9))
+    print("tail FM: tail current at %g MHz from .noise, swing and frequency "
+          "slopes from driven runs of the model's tank" % (OFFSET / 1e6))
     print("code = %d" % code)
     print("vtune_v = %.4f" % tune)
     print("f0_ghz = %.4f" % (frequency / 1e9))
@@ -316,7 +405,16 @@ def main():
     print("gate_noise_nv = %.3f" % (gate_noise * 1e9))
     print("kvco_mhz_per_v = %.2f" % (kvco / 1e6))
     print("kgate_mhz_per_v = %.2f" % (kgate / 1e6))
-    for name in ("tank", "pairs", "tail", "tune", "gate"):
+    print("tail_ma = %.4f" % (figures["tail_i0"] * 1e3))
+    print("tail_step_ua = %.3f" % (tail_step * 1e6))
+    print("tail_gate_nv = %.3f" % (tail_gate * 1e9))
+    print("tail_own_pa = %.3f" % (tail_own * 1e12))
+    print("tail_fm_pa = %.3f" % (tail_density * 1e12))
+    print("model_swing_mv = %.1f" % (model_swing * 1e3))
+    print("kswing_v_per_a = %.2f" % swing_slope)
+    print("kfswing_mhz_per_v = %.2f" % (frequency_slope / 1e6))
+    print("tail_fm_dbc = %.2f" % (10 * math.log10(result.terms["tail_fm"])))
+    for name in ("tank", "pairs", "tail", "tune", "gate", "tail_fm"):
         print("share_%s_pct = %.2f" % (name, result.shares[name]))
     print("pn_dbc = %.2f" % result.dbc)
 

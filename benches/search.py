@@ -18,6 +18,7 @@ SOURCES = [os.path.join(ROOT, "rtl", "lo_cal.sv"),
 
 TARGET_HZ = 5.3e9
 CODES = 16
+TUNE_MARGIN = 0.2
 PHASES = 20
 TIMEOUT = 900
 
@@ -109,6 +110,11 @@ def main():
     frequency.print_terms(swing, model)
     table = [model[code]["frequency"] for code in frequency.CODES]
     figures = search(table, folder, "impetus_lo.model.frequency at %s" % corner)
+
+    # Code 0 with vtune at its top is the highest frequency the VCO runs at
+    top_swing, top = frequency.frequencies([0], vtune=frequency.supply() - TUNE_MARGIN)
+    frequency.print_terms(top_swing, top, prefix="top_")
+    print("f_top_ghz = %.5f" % (top[0]["frequency"] / 1e9))
 
     print("settle_us = %.4f" % figures["settle_us"])
     print("residual_steps = %.4f" % figures["residual_steps"])

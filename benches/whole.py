@@ -17,20 +17,22 @@ from impetus_lo.wake import (  # noqa: E402
 T_EN = 10e-9
 T_STOP = T_EN + 460e-9
 
-# ref_clk of wake.cir rises at 3 ns and every 20 ns after. The first window
-# opens on the fourth rising edge after en: two edges release the reference
-# domain's reset, the clock-running report from the divided-clock domain
-# arrives with them (the VCO runs about 20 ns after en), and the window
-# opens on the edge after the report is seen.
+# ref_clk of wake.cir rises at 3 ns and every 20 ns after.
 REF_FIRST = 3e-9
 REF_PERIOD = 20e-9
 WINDOW = 16 * REF_PERIOD
+COUNT_WINDOW = 40e-9
 
 
-def first_window():
-    edge = REF_FIRST + REF_PERIOD * math.ceil((T_EN - REF_FIRST) / REF_PERIOD)
-    start = edge + 3 * REF_PERIOD
-    return start, start + WINDOW
+def first_window(code_change):
+    """First window of lo_cal, from its first code change.
+
+    A window closes on a ref_clk edge and the code changes a few divided-clock
+    cycles later (synchroniser and sequencer), well inside one reference
+    period, so the window ends on the last edge before the change.
+    """
+    stop = REF_FIRST + REF_PERIOD * math.floor((code_change - REF_FIRST) / REF_PERIOD)
+    return stop - WINDOW, stop
 
 
 def main():
@@ -43,13 +45,15 @@ def main():
     folder = spice.work_dir()
     tank = os.path.join(folder, "tank.txt")
     control = [
+        "meas tran t_change when v(code2)=%g rise=1" % (frequency.supply() / 2),
+        'echo "t_change = $&t_change"',
         "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
         "wrdata %s vtank" % tank,
     ] + bit_measures(COUNT_BITS, T_STOP)
     deck = wake_deck("whole macro at code 8", T_EN, T_STOP,
-                     ["v(xdut.tank_p)", "v(xdut.tank_n)"]
-                     + ["v(%s)" % bit for bit in COUNT_BITS], control)
-    figures, _ = spice.run(deck, "whole", expect=COUNT_BITS)
+                     ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(code2)"]
+                     + ["v(%s)" % bit for bit in COUNT_BITS], control, klu=True)
+    figures, _ = spice.run(deck, "whole", expect=COUNT_BITS + ["t_change"])
 
     count = word_at(figures, COUNT_BITS, frequency.supply())
     if count == 0:
@@ -59,16 +63,24 @@ def main():
     startup, final = measure.startup_time(
         time, value, T_EN, T_EN + 300e-9, T_EN + 360e-9, span=0.25e-9)
 
-    start, stop = first_window()
+    start, stop = first_window(figures["t_change"])
     middle = (start + stop) / 2
+    f_window = measure.frequency(time, value, start, stop)
     f_early = measure.frequency(time, value, start, middle)
     f_late = measure.frequency(time, value, middle, stop)
+    exact = terms[8]["frequency"] * COUNT_WINDOW
 
+    print("window_start_ns = %.1f" % (start * 1e9))
+    print("window_stop_ns = %.1f" % (stop * 1e9))
+    print("f_window_ghz = %.5f" % (f_window / 1e9))
     print("f_window_early_ghz = %.5f" % (f_early / 1e9))
     print("f_window_late_ghz = %.5f" % (f_late / 1e9))
-    print("window_drift_counts = %.3f" % ((f_early - f_late) * 40e-9))
+    print("window_drift_counts = %.3f" % ((f_early - f_late) * COUNT_WINDOW))
     print("count = %d" % count)
+    print("count_window = %.3f" % (f_window * COUNT_WINDOW))
     print("count_model = %d" % model)
+    print("count_model_exact = %.3f" % exact)
+    print("count_bias = %.3f" % (count - exact))
     print("count_error = %d" % abs(count - model))
     print("startup_ns = %.3f" % (startup * 1e9))
     print("swing_mv = %.1f" % (final * 1e3))

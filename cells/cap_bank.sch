@@ -130,11 +130,11 @@ C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RB3 w=0.5u l=20u model=rppd body=vss 
 C {lab_pin.sym} 1200 1170 0 0 {name=l59 lab=sn3}
 C {lab_pin.sym} 1200 1230 0 0 {name=l60 lab=b3n}
 
-C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CF0 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CF0 model=cap_cmim w=9.6u l=9.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l100 lab=tank_p}
 C {lab_pin.sym} 0 1730 0 0 {name=l101 lab=vss}
-T {95 fF trim: code 8 near 5.26 GHz at tt} 30 1700 0 0 0.2 0.2 {}
+T {140 fF trim: code 1 under 6.0 GHz at fast as an oscillation} 30 1700 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CF1 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1700 0 0 {name=CF1 model=cap_cmim w=9.6u l=9.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1670 0 0 {name=l102 lab=tank_n}
 C {lab_pin.sym} 600 1730 0 0 {name=l103 lab=vss}

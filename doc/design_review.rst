@@ -299,3 +299,98 @@ the sign-off run listed in doc/datasheet.md.
        at the swing) and the Groszkowski term -0.01 to -0.06 %.
      - model_agreement row (bench agreement, codes 0, 8 and 15 at every
        corner); count row (bench whole)
+
+4 Review of the built macro
+===========================
+
+The built macro was reviewed by a clean-clone run of its CI, by reading its
+model, benches, schematics and layout scripts, by the tank waveforms of the
+whole bench at three corners and by a directed check of lo_cal against an
+independent model of the search. The repairs of this release are listed below.
+Figures named "sign-off run" are those of the run that doc/datasheet.md names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-28
+     - After the fourth window's guard period the reference domain opened a
+       fifth window, and the divided-clock counter then toggled at VCO/8 for
+       as long as the macro ran, beside the LO and above the 750 MHz it was
+       closed at once vtune moves the VCO up.
+     - serious
+     - No window opens after the fourth, and the divided-clock domain holds
+       every register once the search has finished, so nothing in lo_cal
+       toggles after done but the synchronisers that en clears.
+     - logic_bench (toggle count of the divided-clock registers after done,
+       none allowed); current bench prints the supply current after done
+   * - DR-29
+     - The Groszkowski term divided the core current's harmonics by its whole
+       fundamental, whose capacitive part is 1.5 to 2.4 times its in-phase
+       part, so the term came out 3 to 7 times too small. Every code was
+       modelled at code 8's swing.
+     - serious
+     - The harmonics are divided by the fundamental in phase with the tank
+       voltage, the part that supplies the tank's loss. Each code is driven
+       at its own swing, found from driven trials at that code.
+     - tests/test_model_frequency.py (a fundamental three times as much in
+       quadrature as in phase); count row with the model's unrounded count
+       and the count's bias printed; model_agreement at codes 0, 8 and 15
+   * - DR-30
+     - The whole bench placed the first window on the fourth reference edge
+       after en. At the fast corner the window opens one period earlier, so
+       the bench's second half straddled the code change and the printed
+       window drift of 0.52 count was an artefact.
+     - minor
+     - The bench takes the first window from lo_cal's own first code change:
+       the window ends on the last ref_clk edge before it and is 16 periods
+       long.
+     - whole bench at every corner (window_start_ns, window_drift_counts)
+   * - DR-31
+     - code1_ceiling and the divider benches' top frequency were judged on the
+       AC resonance. As oscillations, code 1 at mid-supply ran at 6.03 GHz at
+       the fast corner (the model of this release, before the retrim), over
+       the 6.0 GHz that a 750 MHz counter allows, and code 0 at vdd - 0.2 V
+       at 6.34 GHz, over the 6.3 GHz the divider benches tried.
+     - serious
+     - The bank's fixed trim grows from 95 to 140 fF a side (9.6 um MIM).
+       code1_ceiling takes the model's large-signal frequency (RF card), and
+       the new row top_frequency holds code 0 at vdd - 0.2 V at least 3 %
+       under the 6.6 GHz that the prescaler, divider and chain benches try
+       (doc/notes/dr-31-divider-top.md).
+     - code1_ceiling and top_frequency (bench search); prescaler_high,
+       divider_ratio, chain_ratio, chain_ratio_mismatch; cover_high at the
+       slow corner
+   * - DR-32
+     - The phase-noise estimate left out the tail current's noise at the
+       offset, which moves the swing of the current-limited core and through
+       the swing the frequency.
+     - serious
+     - A third FM term: the tail current's density at 1 MHz from .noise
+       (flicker included, from the bench's iref on) times the swing's and the
+       frequency's slopes between the tank's steady states at two tail
+       currents. With it the estimate misses -104 dBc/Hz at every corner, and
+       the circuit is not mended in this release (doc/notes/tail-noise-fm.md).
+     - noise bench (tail_fm_dbc and its share at every corner); phase_noise
+       row, listed in signoff/pending
+   * - DR-33
+     - The buffer and prescaler benches biased their block with an ideal
+       50 uA current instead of tail_bias.
+     - minor
+     - Every LO-path bench biases its blocks through tail_bias from the
+       bench's 50 uA iref, as the macro does (doc/notes/dr-33-block-bias.md).
+       tail_bias gives lo_buffer 42.6 uA at the slow corner and 85 C, so
+       buffer_swing now holds by about 10 mV there.
+     - buffer_swing, prescaler, divider and chain rows
+   * - DR-34
+     - The README and the datasheet named a record of the crossings that was
+       never committed.
+     - serious
+     - ``make crossings`` runs on the final cells, and doc/crossings.md is
+       committed with its generator and commit.
+     - doc/crossings.md; failures listed in signoff/pending

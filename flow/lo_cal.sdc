@@ -7,7 +7,9 @@
 # ------------------------------------------------------------------------------
 
 # The divided clock runs at the VCO frequency over 8. Code 1, the highest code
-# that any window counts at, is held at or below 6.0 GHz at the fast corner.
+# that any window counts at, oscillates at or below 6.0 GHz at the fast corner
+# (large-signal frequency). After done the counter and every other register
+# are held, so a VCO pulled higher by vtune clocks no counting.
 set vco_ceiling_ghz 6.0
 set ref_period      20.0
 set div_period      [expr {8.0 / $vco_ceiling_ghz}]

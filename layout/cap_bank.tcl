@@ -56,7 +56,7 @@ proc stack {x1 y1 x2 y2} {
 
 # pitches and half widths as the kit's generators draw them (um)
 set unit_pitch   8.7
-set trim_half    4.55
+set trim_half    5.4
 set finger_pitch 0.51
 set ring_half    0.96
 set head_offset  10.24
@@ -72,7 +72,7 @@ foreach bit {0 1 2 3} {
         nf [lindex $fingers $bit] conn_gates 1 viagate 0 viasrc 0 viadrn 0 \
         doports 0]
 }
-device cap_bank_trim cap_cmim {w 7.9 l 7.9 doports 0}
+device cap_bank_trim cap_cmim {w 9.6 l 9.6 doports 0}
 
 # Magic writes no EXTBlock over rppd, so the mask hint adds it: the poly
 # grown by 0.18 um, as the kit's deck expects.

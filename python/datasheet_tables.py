@@ -115,7 +115,9 @@ def bench_figures(run, bench, corner):
 def model_table(run):
     print("Model terms at code 8, mid-supply (bench agreement)\n")
     keys = (("code8_f_ac_ghz", "AC resonance (GHz)"),
-            ("swing_mv", "swing (mV)"),
+            ("code8_swing_mv", "swing at code 8 (mV)"),
+            ("code0_swing_mv", "swing at code 0 (mV)"),
+            ("code15_swing_mv", "swing at code 15 (mV)"),
             ("code8_c_tank_ff", "tank capacitance (fF)"),
             ("code8_dc_core_ff", "core, swing-averaged less small-signal (fF)"),
             ("code8_dc_varactor_ff", "varactor (fF)"),
@@ -123,7 +125,7 @@ def model_table(run):
             ("code8_dc_buffer_ff", "buffer (fF)"),
             ("code8_cap_shift_pct", "capacitance term (%)"),
             ("code8_q_loaded", "loaded Q, core left out"),
-            ("code8_i3_ratio", "third harmonic of the core current, I3/I1"),
+            ("code8_i3_ratio", "third harmonic over the in-phase fundamental, I3/I1"),
             ("code8_groszkowski_pct", "Groszkowski term (%)"),
             ("code8_f_model_ghz", "model (GHz)"),
             ("code8_f_transient_ghz", "transient (GHz)"),
@@ -144,7 +146,12 @@ def noise_table(run):
             ("swing_mv", "swing (mV)"), ("kvco_mhz_per_v", "Kvco (MHz/V)"),
             ("share_tank_pct", "tank loss (%)"), ("share_pairs_pct", "pairs (%)"),
             ("share_tail_pct", "tail (%)"), ("share_tune_pct", "tune node (%)"),
-            ("share_gate_pct", "varactor gate bias (%)"), ("pn_dbc", "phase noise (dBc/Hz)"))
+            ("share_gate_pct", "varactor gate bias (%)"),
+            ("tail_fm_pa", "tail current at 1 MHz (pA/rtHz)"),
+            ("kswing_v_per_a", "swing per tail current (V/A)"),
+            ("kfswing_mhz_per_v", "frequency per swing (MHz/V)"),
+            ("tail_fm_dbc", "tail FM term alone (dBc/Hz)"),
+            ("share_tail_fm_pct", "tail FM (%)"), ("pn_dbc", "phase noise (dBc/Hz)"))
     columns = {corner: bench_figures(run, "noise", corner) for corner in CORNERS}
     print("| Figure | tt | slow | fast |")
     print("|---|---|---|---|")

@@ -108,9 +108,12 @@ def noise_curve(values, offsets, kelvin):
                 "tail": phase_noise.folded_tail(values["tail_pa"] * 1e-12)}
     voltages = {"tune": (values["tune_noise_nv"] * 1e-9, values["kvco_mhz_per_v"] * 1e6),
                 "gate": (values["gate_noise_nv"] * 1e-9, values["kgate_mhz_per_v"] * 1e6)}
+    tail_fm = phase_noise.tail_fm(values["tail_fm_pa"] * 1e-12, values["kswing_v_per_a"],
+                                  values["kfswing_mhz_per_v"] * 1e6)
     return [phase_noise.leeson(inductance, q_loaded, frequency,
                                values["swing_mv"] * 1e-3, offset, currents,
-                               voltages, kelvin).dbc for offset in offsets]
+                               voltages, kelvin, modulations={"tail_fm": tail_fm}).dbc
+            for offset in offsets]
 
 
 def phase_noise_curve(run, folder, label):

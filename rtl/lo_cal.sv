@@ -14,6 +14,7 @@ module lo_cal (
     output logic [8:0] count
 );
 
+    localparam int         WINDOWS        = 4;
     localparam int         WINDOW_PERIODS = 16;
     localparam int         PERIOD_BITS    = $clog2(WINDOW_PERIODS);
     localparam logic [8:0] TARGET         = 9'd211;
@@ -29,6 +30,7 @@ module lo_cal (
     logic [1:0]             running_sync;
     logic [PERIOD_BITS:0]   period;
     logic                   window;
+    logic [2:0]             windows;
     logic [1:0]             finished_sync;
     logic                   finished;
     logic                   running;
@@ -56,18 +58,20 @@ module lo_cal (
     // Window timer and done
     // Each window is 16 periods high and is followed by one guard period low,
     // in which the code changes and nothing is counted. The first window opens
-    // only once the divided clock runs, and the timer stops once done is
-    // seen, so the window line is quiet after the search.
+    // only once the divided clock runs. The timer stops in the guard period
+    // of the fourth window, so the window line stays low after the search.
     always_ff @(posedge ref_gated or negedge ref_rst_n)
         if (!ref_rst_n) begin
             period        <= '0;
             window        <= 1'b0;
+            windows       <= '0;
             finished_sync <= '0;
         end else begin
             finished_sync <= {finished_sync[0], finished};
-            if (running_sync[1] && !done) begin
-                period <= (period == WINDOW_PERIODS) ? '0 : period + 1'b1;
-                window <= period != WINDOW_PERIODS;
+            if (running_sync[1] && windows != WINDOWS) begin
+                period  <= (period == WINDOW_PERIODS) ? '0 : period + 1'b1;
+                window  <= period != WINDOW_PERIODS;
+                windows <= windows + (period == WINDOW_PERIODS);
             end
         end
 
@@ -81,7 +85,7 @@ module lo_cal (
     logic [1:0] div_sync;
     logic       div_rst_n;
     logic [2:0] window_sync;
-    logic       window_open;
+    logic       restart;
     logic       window_close;
 
     logic [1:0] low;
@@ -112,14 +116,16 @@ module lo_cal (
     // Window edge detector
     // Both edges of the window pass the same two flops, so the window seen
     // here has the reference length to within one divided-clock period.
+    // restart marks the rise, and it stays high once the search has finished
+    // so that the counter is held in its restart state after done.
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
             window_sync  <= '0;
-            window_open  <= 1'b0;
+            restart      <= 1'b0;
             window_close <= 1'b0;
         end else begin
             window_sync  <= {window_sync[1:0], window};
-            window_open  <= window_sync[1] & ~window_sync[2];
+            restart      <= (window_sync[1] & ~window_sync[2]) | finished;
             window_close <= ~window_sync[1] & window_sync[2];
         end
 
@@ -142,10 +148,10 @@ module lo_cal (
             high_toggle <= '0;
             ones_below  <= 7'b000_0001;
         end else begin
-            low[0]      <= window_open | ~low[0];
-            low[1]      <= ~window_open & (low[1] ^ low[0]);
-            high        <= {7{~window_open}} & (high ^ high_toggle);
-            high_toggle <= {7{~window_open & low[1] & low[0]}} & ones_below;
+            low[0]      <= restart | ~low[0];
+            low[1]      <= ~restart & (low[1] ^ low[0]);
+            high        <= {7{~restart}} & (high ^ high_toggle);
+            high_toggle <= {7{~restart & low[1] & low[0]}} & ones_below;
             ones_below  <= ones_below_next;
         end
 

@@ -45,10 +45,9 @@ def figure(lines, name):
     return float(values[0])
 
 
-def run_testbench(folder, plusargs):
+def run_testbench(folder, plusargs, rtl=os.path.join(ROOT, "rtl", "lo_cal.sv")):
     image = os.path.join(str(folder), "tb_lo_cal.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", image,
-                    os.path.join(ROOT, "rtl", "lo_cal.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", image, rtl,
                     os.path.join(ROOT, "benches", "vco_table.sv"),
                     os.path.join(HERE, "logic", "tb_lo_cal.sv")],
                    check=True, timeout=300)
@@ -96,6 +95,28 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     failed = [line for line in lines if line.startswith("FAIL  ")]
     assert [line.split(":")[0] for line in failed] == [
         "FAIL  table nokit_table", "FAIL  table short", "FAIL  table garbled"]
+    assert figure(lines, "failures") == 3
+
+
+# A counter that runs on after done, or a fifth window, fails every quiet case
+@pytest.mark.parametrize("good, bad", [
+    ("restart      <= (window_sync[1] & ~window_sync[2]) | finished;",
+     "restart      <= window_sync[1] & ~window_sync[2];"),
+    ("running_sync[1] && windows != WINDOWS", "running_sync[1] && !done"),
+])
+def test_quiet_cases_catch_activity_after_done(tmp_path, good, bad):
+    with open(os.path.join(ROOT, "rtl", "lo_cal.sv")) as handle:
+        text = handle.read()
+    assert text.count(good) == 1
+    rtl = tmp_path / "lo_cal.sv"
+    rtl.write_text(text.replace(good, bad))
+    listing = tmp_path / "tables.txt"
+    listing.write_text("tests/cases/logic_table_typical.txt\n")
+
+    lines = run_testbench(tmp_path, ["+tables=%s" % listing], str(rtl))
+    quiet = [line for line in lines if "quiet after done" in line]
+    assert len(quiet) == 3
+    assert all(line.startswith("FAIL  ") for line in quiet)
     assert figure(lines, "failures") == 3
 
 

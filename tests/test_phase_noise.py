@@ -99,6 +99,83 @@ def test_lower_q_raises_the_noise():
 
 
 # ------------------------------------------------------------------------------
+# Tail current through the swing
+# ------------------------------------------------------------------------------
+
+def test_tail_fm_by_hand():
+    # 100 pA/rtHz, 200 V/A, -100 MHz/V: K = -2e10 Hz/A, 2 Hz/rtHz of
+    # frequency noise, (2 Hz)^2 / (2 (1 MHz)^2) = 2e-12 or -116.99 dBc/Hz
+    path = phase_noise.tail_fm(100e-12, 200.0, -100e6)
+    assert path.sensitivity == pytest.approx(-2e10, rel=1e-12)
+    result = tank_only(modulations={"tail_fm": path})
+    assert result.terms["tail_fm"] == pytest.approx(2e-12, rel=1e-12)
+    assert 10 * math.log10(result.terms["tail_fm"]) == pytest.approx(-116.99, abs=0.01)
+
+
+def linear_tank(amplitudes, step):
+    # G = 8 mS/V (V - 0.7 V) - 1.5 S/A dI, so the swing moves 187.5 V/A.
+    # f = 5.6 GHz - 100 MHz/V (V - 0.7 V) + 1e10 Hz/A dI at a fixed swing.
+    conductance = [8e-3 * (a - 0.7) - 1.5 * step for a in amplitudes]
+    frequency = [5.6e9 - 100e6 * (a - 0.7) + 1e10 * step for a in amplitudes]
+    return conductance, frequency
+
+
+def test_tail_slopes_of_a_linear_tank():
+    # along the tail: df/dI = -100e6 * 187.5 + 1e10 = -8.75e9 Hz/A,
+    # so df/dV = -8.75e9 / 187.5 = -46.67 MHz/V, not the -100 MHz/V
+    # that a fixed tail current gives
+    amplitudes = [0.68, 0.74]
+    plain = linear_tank(amplitudes, 0)
+    raised = linear_tank(amplitudes, 120e-6)
+    swing_slope, frequency_slope = phase_noise.tail_slopes(
+        amplitudes, plain, raised, 120e-6)
+    assert swing_slope == pytest.approx(187.5, rel=1e-9)
+    assert frequency_slope == pytest.approx(-8.75e9 / 187.5, rel=1e-9)
+    reverse = phase_noise.tail_slopes(
+        amplitudes[::-1], tuple(v[::-1] for v in plain),
+        tuple(v[::-1] for v in raised), 120e-6)
+    assert reverse == pytest.approx((swing_slope, frequency_slope), rel=1e-9)
+
+
+def test_steady_state_of_a_linear_tank():
+    swing, frequency = phase_noise.steady_state([0.68, 0.74], *linear_tank([0.68, 0.74], 0))
+    assert swing == pytest.approx(0.7, rel=1e-12)
+    assert frequency == pytest.approx(5.6e9, rel=1e-12)
+
+
+def test_frequency_falling_with_the_swing_has_a_negative_slope():
+    assert phase_noise.slope("f", [0.70, 0.75], [5.600e9, 5.595e9]) == \
+        pytest.approx(-100e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    ([0.7, 0.7], ([-1e-4, 1e-4], [5.6e9, 5.6e9]), ([-2e-4, 0.0], [5.6e9, 5.6e9]), 1e-4),
+    ([0.7, 0.75], ([1e-4, -1e-4], [5.6e9, 5.6e9]), ([0.0, -2e-4], [5.6e9, 5.6e9]), 1e-4),
+    ([0.7, 0.75], ([-1e-4, 1e-4], [5.6e9, 5.6e9]), ([-2e-4, 0.0], [5.6e9, 5.6e9]), 0.0),
+    ([0.7, 0.75], ([-1e-4, float("nan")], [5.6e9, 5.6e9]), ([-2e-4, 0.0], [5.6e9, 5.6e9]), 1e-4),
+    ([0.7, 0.75], ([-1e-4, 1e-4], [5.6e9, 5.6e9]), ([-1e-4, 1e-4], [5.6e9, 5.6e9]), 1e-4),
+    ([0.7], ([-1e-4], [5.6e9]), ([-2e-4], [5.6e9]), 1e-4),
+    ([0.7, 0.75], ([-1e-4, 1e-4], [5.6e9]), ([-2e-4, 0.0], [5.6e9, 5.6e9]), 1e-4),
+    ([0.7, 0.75], ([-1e-4, 1e-4], [5.6e9, 5.6e9]), ([-2e-4, None], [5.6e9, 5.6e9]), 1e-4),
+])
+def test_garbled_swing_trials_are_refused(arguments):
+    with pytest.raises(ValueError):
+        phase_noise.tail_slopes(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    (None, 200.0, -100e6),
+    (100e-12, None, -100e6),
+    (-1e-12, 200.0, -100e6),
+    (100e-12, float("inf"), -100e6),
+    (100e-12, 200.0, float("nan")),
+])
+def test_missing_or_garbled_tail_fm_input_is_refused(arguments):
+    with pytest.raises(ValueError):
+        phase_noise.tail_fm(*arguments)
+
+
+# ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
 
@@ -140,3 +217,6 @@ def test_tank_is_a_reserved_name():
 def test_a_name_given_twice_is_refused():
     with pytest.raises(ValueError):
         tank_only(currents={"pairs": 1e-12}, voltages={"pairs": (1e-9, 1e6)})
+    with pytest.raises(ValueError):
+        tank_only(voltages={"tail_fm": (1e-9, 1e6)},
+                  modulations={"tail_fm": phase_noise.tail_fm(1e-12, 200.0, -1e8)})

@@ -55,10 +55,10 @@ def resonance(code, name):
     return figures["fres"]
 
 
-def wake_deck(title, t_en, t_stop, saves, control):
+def wake_deck(title, t_en, t_stop, saves, control, step=2.8e-12, klu=False):
     """Transient of the whole macro with lo_cal in d_cosim.
 
-    The step is a sixtieth of a 6 GHz period with trap, so that the
+    The default step is a sixtieth of a 6 GHz period with trap, so that the
     integration does not slow the oscillation.
     """
     vvp = os.path.join(ROOT, "build", "rtl", "lo_cal.vvp")
@@ -71,11 +71,11 @@ def wake_deck(title, t_en, t_stop, saves, control):
         ".param t_en=%g t_kick=%g" % (t_en, t_en),
         '.model lo_cal_cosim d_cosim simulation="ivlng" sim_args=["%s"]' % vvp,
         ".include %s/benches/circuit/wake.cir" % ROOT,
-        ".option method=trap",
+        ".option method=trap" + (" klu" if klu else ""),
         ".save " + " ".join(saves),
         ".control",
     ] + hot_model_fix("xdut.xvar") + [
-        "tran 2.8p %g 0 2.8p" % t_stop,
+        "tran %g %g 0 %g" % (step, t_stop, step),
     ] + control + [".endc", ".end"])
 
 

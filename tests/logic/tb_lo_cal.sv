@@ -18,6 +18,10 @@ module tb_lo_cal;
     localparam real SLEEP_NS      = 100.0;
     localparam real AFTER_NS      = 100.0;
     localparam real STARTUP_NS    = 15.0;
+    localparam real QUIET_NS      = 3000.0;
+    localparam real RAMP_NS       = 1000.0;
+    localparam real VCO_TOP_HZ    = 6.4e9;
+    localparam int  QUIET_EDGES   = 1500;
     localparam int  WINDOWS       = 4;
     localparam int  PHASES        = 10;
     localparam int  SWEEP_PHASES  = 40;
@@ -29,6 +33,9 @@ module tb_lo_cal;
 
     logic       ref_clk = 1'b0;
     logic       en;
+    wire        table_clk;
+    logic       tuned_clk = 1'b0;
+    bit         tuned     = 1'b0;
     wire        div_clk;
     wire  [3:0] code;
     wire        hold;
@@ -53,8 +60,12 @@ module tb_lo_cal;
     vco_table vco (
         .en      (en),
         .code    (code),
-        .div_clk (div_clk)
+        .div_clk (table_clk)
     );
+
+    // vtune pulls the VCO away from the table once hold falls, so a case
+    // can hand the divided clock to a clock of its own after done.
+    assign div_clk = tuned ? tuned_clk : table_clk;
 
     always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
@@ -177,6 +188,47 @@ module tb_lo_cal;
     end
 
     always @(negedge hold) hold_falls++;
+
+    // Register toggles after done
+    // Every register of both domains is watched, the synchronisers that en
+    // clears included, together with the window line and the divided clock.
+    wire [64:0] div_registers = {dut.div_sync, dut.running, dut.window_sync, dut.restart,
+                                 dut.window_close, dut.low, dut.high, dut.high_toggle,
+                                 dut.ones_below, dut.snap_low, dut.snap_high, dut.stage,
+                                 dut.keep, dut.trial, dut.code, dut.finished, dut.count};
+    wire [14:0] ref_registers = {dut.ref_sync, dut.running_sync, dut.period, dut.window,
+                                 dut.windows, dut.finished_sync};
+
+    bit          watching     = 1'b0;
+    int          div_toggles  = 0;
+    int          ref_toggles  = 0;
+    int          window_rises = 0;
+    int          quiet_edges  = 0;
+    real         last_edge_ns = 0.0;
+    real         least_ns     = 0.0;
+    logic [64:0] div_last;
+    logic [14:0] ref_last;
+
+    always @(div_registers) begin
+        if (watching) div_toggles += $countones(div_registers ^ div_last);
+        div_last = div_registers;
+    end
+
+    always @(ref_registers) begin
+        if (watching) ref_toggles += $countones(ref_registers ^ ref_last);
+        ref_last = ref_registers;
+    end
+
+    always @(posedge dut.window)
+        if (en === 1'b1) window_rises++;
+
+    always @(posedge div_clk)
+        if (watching) begin
+            if (quiet_edges > 0 && (least_ns == 0.0 || $realtime - last_edge_ns < least_ns))
+                least_ns = $realtime - last_edge_ns;
+            last_edge_ns = $realtime;
+            quiet_edges++;
+        end
 
     always @(code) begin
         if (en === 1'b1 && in_window) window_moves++;
@@ -436,6 +488,72 @@ module tb_lo_cal;
         check(all_right && windows_wrong == 0 && orders_wrong == 0, what);
     endtask
 
+    // Divided clock from the final code up to VCO_TOP_HZ over RAMP_NS, then
+    // held there. The hand-over and the return both fall in a low phase of
+    // both clocks, so neither adds an edge.
+    task automatic tune_up(input real length_ns);
+        real start_ns;
+        real half_ns;
+        real top_ns;
+        real first_ns;
+        @(negedge table_clk);
+        tuned_clk = 1'b0;
+        tuned     = 1'b1;
+        start_ns  = $realtime;
+        first_ns  = 0.5e9 * 8.0 / vco.frequency_hz[code];
+        top_ns    = 0.5e9 * 8.0 / VCO_TOP_HZ;
+        while ($realtime - start_ns < length_ns) begin
+            half_ns = ($realtime - start_ns >= RAMP_NS) ? top_ns
+                      : first_ns + (top_ns - first_ns) * ($realtime - start_ns) / RAMP_NS;
+            #(half_ns);
+            tuned_clk = ~tuned_clk;
+        end
+        if (tuned_clk) begin
+            #(top_ns);
+            tuned_clk = 1'b0;
+        end
+    endtask
+
+    // Registers after done, with the divided clock running on for QUIET_NS
+    task automatic quiet_case(input real phase_ns, input bit vco_up);
+        real   start_ns;
+        real   done_ns;
+        real   top_mhz;
+        string what;
+        string label;
+        label = "";
+        if (vco_up) label = " with vtune moving the VCO up";
+        sleep();
+        window_rises = 0;
+        wake(phase_ns, STARTUP_NS, start_ns);
+        wait_done(start_ns, done_ns);
+
+        // The watch starts 1 ps after done, so the rise of done itself is
+        // not counted.
+        #0.001;
+        div_toggles  = 0;
+        ref_toggles  = 0;
+        quiet_edges  = 0;
+        least_ns     = 0.0;
+        watching     = done === 1'b1;
+        if (vco_up)
+            tune_up(QUIET_NS);
+        else
+            #(QUIET_NS);
+        watching = 1'b0;
+        if (vco_up) begin
+            @(negedge table_clk);
+            tuned = 1'b0;
+        end
+        top_mhz = (least_ns > 0.0) ? 1.0e3 / least_ns : 0.0;
+        $sformat(what, "quiet after done%s: en %0.1f ns after ref_clk, %0d toggles in the divided-clock domain, %0d in the reference domain, %0d windows opened in all, over %0d divided-clock edges up to %0.1f MHz in %0.0f ns",
+                 label, phase_ns, div_toggles, ref_toggles,
+                 window_rises, quiet_edges, top_mhz, QUIET_NS);
+        check(done_ns > 0.0 && code_right(code) && quiet_edges >= QUIET_EDGES
+              && div_toggles == 0 && ref_toggles == 0 && window_rises == WINDOWS
+              && (!vco_up || top_mhz > 1.0e-6 * VCO_TOP_HZ / 8.0 - 1.0), what);
+    endtask
+
     // en swept across the reference period in fine steps
     task automatic sweep_case();
         real   done_ns;
@@ -518,6 +636,9 @@ module tb_lo_cal;
             late_case(50.0);
             late_case(200.0);
             sweep_case();
+            quiet_case(0.3, 1'b0);
+            quiet_case(12.9, 1'b0);
+            quiet_case(6.1, 1'b1);
         end
 
         check(unknowns == 0 && vco.unknown_codes == 0,

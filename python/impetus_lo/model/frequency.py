@@ -15,9 +15,13 @@ current in those runs:
 
     df_G / f = -1 / (2 Q^2) * sum_n n^2 / (n^2 - 1) * (I_n / I_1)^2
 
-The swing is the amplitude at which the blocks' in-phase fundamental current
-cancels the inductor's loss (describing function). No run here is an
-oscillating transient.
+I_1 is the core's fundamental current in phase with the tank voltage, the
+part that supplies the tank's loss. The core's whole fundamental is 1.5 to
+2.4 times larger, because most of it charges the pairs' capacitance.
+
+Each code has its own swing, the amplitude at which the blocks' in-phase
+fundamental current cancels the inductor's loss (describing function), found
+from driven trials at that code. No run here is an oscillating transient.
 """
 
 import math
@@ -46,7 +50,11 @@ SETTLE_PERIODS = 60
 FOURIER_PERIODS = 20
 STEPS_PER_PERIOD = 60
 
-SWING_TRIALS = (0.40, 0.55, 0.70, 0.85, 1.00)
+# Swing search: every code starts from the same pair of amplitudes and steps
+# outward until its net conductance changes sign between two trials.
+SWING_TRIALS = (0.60, 0.80)
+SWING_STEP = 0.15
+SWING_LIMITS = (0.25, 1.25)
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +218,8 @@ def driven_tank(points, vtune, rf, name):
         + tank(inductor=False)
         + ["bdrv   tank_p tank_n v = amplitude * min(time * freq / %d, 1)"
            " * sin(2 * pi * freq * time)" % ramp,
-           ".option method=trap",
+           ".option method=trap klu",
+           ".save v(tank_p) v(tank_n) " + " ".join(currents(BLOCKS)),
            ".control"] + control + [".endc", ".end"])
     spice.run(deck, name)
 
@@ -240,9 +249,22 @@ def large_signal(data, freq):
         i1 = fourier(time, i_diff, freq, 1)
         admittance[block] = i1 / v1
         if block == "core":
-            harmonics = {n: abs(fourier(time, i_diff, freq, n)) / abs(i1)
-                         for n in HARMONICS}
+            harmonics = harmonic_ratios(time, i_diff, v1, freq)
     return {"amplitude": abs(v1), "y": admittance, "harmonics": harmonics}
+
+
+def in_phase(current, voltage):
+    """Magnitude of a fundamental current's part in phase with the voltage."""
+    return abs((current * voltage.conjugate()).real) / abs(voltage)
+
+
+def harmonic_ratios(time, current, v1, freq):
+    """Harmonics of a current over its in-phase fundamental."""
+    i1 = fourier(time, current, freq, 1)
+    supplied = in_phase(i1, v1)
+    if not supplied > 1e-3 * abs(i1):
+        raise spice.SimulationError("the core current has no in-phase fundamental")
+    return {n: abs(fourier(time, current, freq, n)) / supplied for n in HARMONICS}
 
 
 # ------------------------------------------------------------------------------
@@ -325,34 +347,66 @@ def supply():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def corner_swing(rf=True, vtune=None, code=8):
-    """Peak differential swing of the corner, at code 8 and mid-supply."""
+def bracket_side(small, trials):
+    """+1 or -1 where the swing lies above or below every trial, else 0."""
+    conductance = [net_conductance(small, large) for large in trials]
+    if all(value < 0 for value in conductance):
+        return 1
+    if all(value >= 0 for value in conductance):
+        return -1
+    return 0
+
+
+def swings(small, codes, vtune, rf):
+    """Each code's swing, from driven trials at that code."""
+    trials = {code: [] for code in codes}
+    pending = {code: list(SWING_TRIALS) for code in codes}
+    run = 0
+    while pending:
+        points = [(code, small[code]["f_ac"], amplitude)
+                  for code in codes for amplitude in pending.get(code, [])]
+        results = driven_tank(points, vtune, rf, "swing_driven_%d" % run)
+        for (code, _, amplitude), large in zip(points, results):
+            large["drive"] = amplitude
+            trials[code].append(large)
+        run += 1
+
+        pending = {}
+        for code in codes:
+            side = bracket_side(small[code], trials[code])
+            if side == 0:
+                continue
+            driven = [large["drive"] for large in trials[code]]
+            amplitude = max(driven) + SWING_STEP if side > 0 else min(driven) - SWING_STEP
+            if not SWING_LIMITS[0] <= amplitude <= SWING_LIMITS[1]:
+                raise spice.SimulationError(
+                    "code %d: no swing between %.2f and %.2f V"
+                    % (code, SWING_LIMITS[0], SWING_LIMITS[1]))
+            pending[code] = [amplitude]
+    return {code: swing_from(small[code], trials[code]) for code in codes}
+
+
+def frequencies(codes=CODES, rf=True, vtune=None):
+    """Model frequency and its terms at each code, each at its own swing."""
     vtune = supply() / 2 if vtune is None else vtune
-    small = ac_tank([code], vtune, rf, "swing_ac")[code]
-    trials = driven_tank([(code, small["f_ac"], a) for a in SWING_TRIALS],
-                         vtune, rf, "swing_driven")
-    return swing_from(small, trials)
+    codes = list(codes)
+    small = ac_tank(codes, vtune, rf, "model_ac")
 
+    swing = swings(small, codes, vtune, rf)
 
-def frequencies(codes=CODES, rf=True, vtune=None, swing=None):
-    """Model frequency and its terms at each code.
-
-    The swing is the corner's swing at code 8 unless one is given.
-    """
-    vtune = supply() / 2 if vtune is None else vtune
-    if swing is None:
-        swing = corner_swing(rf, vtune)
-    small = ac_tank(list(codes), vtune, rf, "model_ac")
-    large = driven_tank([(code, small[code]["f_ac"], swing) for code in codes],
+    large = driven_tank([(code, small[code]["f_ac"], swing[code]) for code in codes],
                         vtune, rf, "model_driven")
-    return swing, {code: terms(small[code], result)
-                   for code, result in zip(codes, large)}
+    model = {}
+    for code, result in zip(codes, large):
+        model[code] = terms(small[code], result)
+        model[code]["swing"] = swing[code]
+    return swing, model
 
 
 def print_terms(swing, model, prefix=""):
-    print("%sswing_mv = %.1f" % (prefix, swing * 1e3))
     for code, term in model.items():
         label = "%scode%d_" % (prefix, code)
+        print("%sswing_mv = %.1f" % (label, swing[code] * 1e3))
         print("%sf_ac_ghz = %.5f" % (label, term["f_ac"] / 1e9))
         print("%sc_tank_ff = %.2f" % (label, term["c_tank"] * 1e15))
         for block, value in term["delta_c"].items():

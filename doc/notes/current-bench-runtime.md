@@ -26,3 +26,47 @@ active row is judged at 27 C alone.
 On the final commit the split bench gives 10.04 mA at tt (9.25 mA analog and
 drivers, 0.79 mA logic at 666 MHz), within 3 % of the 10.30 mA of the combined
 run, in 26 minutes for both temperatures instead of about 65.
+
+## 5 Sleep run settings
+
+The sleep deck holds a static state in which only the ref_clk edges move, and
+those edges are breakpoints of the pulse source. The run now takes KLU
+(`.option klu`) and a maximum step of 1 ns instead of the default solver at
+50 ps. KLU is used for transients only, because it breaks .noise. The sleep row
+is judged at 85 C alone, so the 27 C run leaves sleep out, as the hot run
+leaves out the active part.
+
+The comparison below was made at tt and 85 C with the same netlists, each with
+`signoff sim signoff/impetus_lo.toml current --corner tt --at temp=85` (scratch
+runs). The times include the bench's set-up, on a machine shared with other
+runs at a load of 10 to 40 on 8 cores.
+
+| Settings | sleep_ua | Wall time | CPU time |
+|---|---|---|---|
+| default solver, 50 ps maximum step | 0.7969 | 17 min 52 s | 16 min 34 s |
+| KLU, 1 ns maximum step | 0.7979 | 4 min 26 s | 4 min 12 s |
+
+The figure moves by 0.13 %.
+
+## 6 Logic run through done
+
+The current after done needs lo_cal as kit cells through a whole search, about
+1.5 us, against the 120 ns that the counting average used. One run now gives
+both averages, the counting one over 70 to 120 ns and the one after done over
+100 ns from 10 ns after done. It takes KLU and a 50 ps maximum step, which give
+the counting figure of the default solver at 10 ps, as the comparison below
+shows. It was made with the kit-cell deck of benches/current.py cut to 120 ns,
+at tt and 27 C with the divided clock at 666 MHz (scratch decks, machine shared
+as above).
+
+| Settings | logic_ma | Transient timepoints | Wall time |
+|---|---|---|---|
+| default solver, 10 ps maximum step | 0.7873 | 13,042 | 42.0 min |
+| KLU, 50 ps maximum step | 0.7870 | not recorded | 14.8 min |
+| KLU, 200 ps maximum step | 0.7938 | 2,725 | 12.5 min |
+
+A longer step saves little, because the step is set by the logic's switching
+at every divided-clock edge rather than by the limit. A Newton iteration of the
+197 kit cells takes about 41 ms, so the whole search is estimated at about 2
+hours of CPU time from the 120 ns runs, well beyond the 60 minutes that the
+bench is given.

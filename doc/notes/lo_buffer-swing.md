@@ -86,3 +86,11 @@ pair now runs the RF card (rfmode = 1) and div_cml has 655 ohm loads
 slow corner then gave 497.7 mV at -40 C and 421.4 mV at 85 C, about 11 mV of
 the loss being the card's gate resistance. The datasheet gives the figures of
 the sign-off run.
+
+## 7 Bias from tail_bias
+
+The buffer testbench now biases lo_buffer through tail_bias, which delivers
+42.6 uA instead of 50 uA at slow, 85 C. The buffer then draws 2.13 mA and gives
+410.2 mV at 85 C and 489.3 mV at -40 C, so the row holds by 10.2 mV (scratch
+run `signoff sim signoff/impetus_lo.toml buffer --corner slow --at
+temp=-40,85`, doc/notes/dr-33-block-bias.md).

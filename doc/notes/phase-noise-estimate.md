@@ -26,6 +26,7 @@ current in parallel with the tank, and fm is the 1 MHz offset.
 | tail | current of the tail device into the tank lines at 2 f0 | 64/(9 pi^2) of it, then Leeson |
 | tune | vctrl at fm | Kvco^2 v^2 / (2 fm^2) |
 | gate | common mode of the varactor gates at fm | Kgate^2 v^2 / (2 fm^2) |
+| tail_fm | tail current at fm | Ktail^2 i^2 / (2 fm^2), Ktail = dV/dI df/dV |
 
 The loaded Q comes from the real part of the tank admittance at resonance. The
 pairs' negative conductance at the bias point (gm/2 of the NMOS pair, and gm/2
@@ -33,6 +34,22 @@ of the PMOS pair times the coupling from the tank to its gate) is added back.
 Kgate is measured by raising the filtered gate bias by about 25 mV with a
 20 nA current. The swing is the peak differential amplitude over the last
 2.5 ns of a 10 ns oscillating run started by a 0.1 pC kick.
+
+The core is current-limited, so the tail current's noise at fm moves the
+swing, and the swing moves the frequency through the swing-averaged
+capacitance and the Groszkowski shift. The tail current density is the tail's
+gm times the whole noise at its gate (nbias, tank lines free) together with
+the tail's own drain noise as it reaches the tank lines (tank lines at AC
+ground). It holds every source from the bench's 50 uA iref on, through
+tail_bias and the reference under the replica pair, with its flicker noise
+as .noise gives it at 1 MHz. Both slopes come from driven runs of the
+model's tank (python/impetus_lo/model/frequency.py) at the bench's code and
+tuning voltage, at 4 % below and above the bench's swing. The net in-phase
+conductance G is found at both amplitudes with the tail as biased and with
+10 uA more into the tail's reference, which raises the tail by about 115 uA
+in an operating point. The describing-function swing then moves by
+dV/dI = -(dG/dI)/(dG/dV), and df/dV is the slope of the model frequency
+between the two amplitudes. No figure is taken from an oscillating run.
 
 The tail factor holds for hard switching. The square wave's fundamental and
 third harmonic fold the tail noise at 2 f0 onto correlated sidebands, whose
@@ -42,39 +59,57 @@ complementary core carry the tail current, which doubles the amplitude.
 ## 2 Results
 
 The figures below come from the scratch runs `signoff sim
-build/scratch/noise.toml noise --corner tt` (and `--corner slow`, `--corner
-fast`), where build/scratch/noise.toml includes signoff/impetus_lo.toml and
-adds the noise bench. vco_core, cap_bank and varactor were simulated from
-build/pex, the other blocks from their schematics.
+signoff/impetus_lo.toml noise --corner tt --out build/scratch/noise/noise_tt`
+(and slow, fast). vco_core, cap_bank and varactor were simulated from
+build/pex, with the cap_bank.spice written at 13:26:59 UTC on 2026-12-21, the
+other blocks from their schematics. The tail FM figures are listed first.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| code | 5 | 4 | 6 |
-| vtune (V) | 0.635 | 0.597 | 0.650 |
-| loaded Q | 5.23 | 5.25 | 5.12 |
-| Rp (ohm) | 180.8 | 181.4 | 176.7 |
-| swing (mV) | 725 | 700 | 761 |
+| tail current (mA) | 2.996 | 2.756 | 3.434 |
+| tail step (uA) | 115.4 | 117.8 | 113.2 |
+| noise at the tail gate (nV/rtHz) | 7.47 | 6.44 | 7.92 |
+| tail's own drain noise (pA/rtHz) | 45.1 | 42.6 | 47.2 |
+| tail current density (pA/rtHz) | 299.2 | 281.6 | 303.4 |
+| describing-function swing (mV) | 710.3 | 691.8 | 752.9 |
+| dV/dI (V/A) | 159.5 | 196.5 | 148.2 |
+| df/dV (MHz/V) | -221.9 | -118.6 | -346.1 |
+| tail FM alone (dBc/Hz) | -102.51 | -106.67 | -99.17 |
+
+The whole estimate at each corner is listed below.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| code | 4 | 3 | 5 |
+| vtune (V) | 0.607 | 0.547 | 0.619 |
+| loaded Q | 5.23 | 5.30 | 5.13 |
+| Rp (ohm) | 180.6 | 183.0 | 177.1 |
+| swing (mV) | 724 | 706 | 762 |
 | pairs (pA/rtHz) | 20.5 | 18.4 | 23.0 |
 | tail at 2 f0 (pA/rtHz) | 13.9 | 12.4 | 15.8 |
-| vctrl (nV/rtHz) | 5.61 | 14.76 | 3.44 |
-| gate common mode (nV/rtHz) | 6.11 | 5.90 | 6.26 |
-| Kvco (MHz/V) | 448 | 484 | 420 |
-| Kgate (MHz/V) | -450 | -488 | -419 |
-| tank share (%) | 8.7 | 3.3 | 10.1 |
-| pairs share (%) | 39.9 | 15.9 | 47.7 |
-| tail share (%) | 13.2 | 5.2 | 16.2 |
-| tune share (%) | 17.4 | 65.1 | 6.1 |
-| gate share (%) | 20.9 | 10.6 | 20.0 |
-| phase noise (dBc/Hz) | -107.42 | -104.06 | -107.63 |
+| vctrl (nV/rtHz) | 2.54 | 9.16 | 1.59 |
+| gate common mode (nV/rtHz) | 6.09 | 5.84 | 6.25 |
+| Kvco (MHz/V) | 446 | 482 | 410 |
+| Kgate (MHz/V) | -445 | -477 | -409 |
+| tank share (%) | 2.2 | 2.9 | 1.3 |
+| pairs share (%) | 10.1 | 13.7 | 6.0 |
+| tail share (%) | 3.3 | 4.5 | 2.0 |
+| tune share (%) | 0.9 | 21.9 | 0.2 |
+| gate share (%) | 5.1 | 8.7 | 2.4 |
+| tail FM share (%) | 78.3 | 48.3 | 88.2 |
+| phase noise (dBc/Hz) | -101.45 | -103.51 | -98.62 |
 
-The row holds at every corner, with 0.06 dB to spare at the slow corner. The
-stretch row (-110 dBc/Hz) is missed at every corner.
+The row fails at every corner. Without the tail FM term the same runs give
+-108.1, -106.4 and -107.9 dBc/Hz, so the tail current must fall to about
+197, 249 and 133 pA/rtHz at tt, slow and fast for the row to hold.
+doc/notes/tail-noise-fm.md gives the sources and the mends tried.
 
-At the slow corner the tune term dominates. With vctrl near 0.6 V at 1.08 V
-and -40 C, both devices of tune_hold's transmission gate sit near threshold
-(MP15 at 106 uS, MN15 at 2.5 uS in a scratch operating point of the same
-deck), and MP15 alone gives 14.7 nV/rtHz at vctrl. That term alone is
--105.9 dBc/Hz. Every doubling of the gate's conductance lowers it by 3 dB.
+Runs of the same bench before the term was added, with the cap_bank.spice of
+13:04:57 UTC, gave -108.04, -107.10 and -107.83 dBc/Hz at tt, slow and fast
+(build/scratch/noise/base_tt and so on). The bank's new fixed trim moved
+the codes down by one. At the slow corner it also lowered vtune to 0.547 V,
+where tune_hold's gate conducts less, and the other terms rose by 0.7 dB
+there. At tt and fast they moved by less than 0.1 dB.
 
 ## 3 Limits
 
@@ -85,9 +120,15 @@ deck), and MP15 alone gives 14.7 nV/rtHz at vctrl. That term alone is
   pairs, so it is an upper bound.
 - The loaded Q includes the pairs' own output conductance (about 1.3 mS across
   the tank at tt), whose noise is already in the pairs' term.
-- Flicker noise that reaches the frequency through the tail and the nonlinear
-  capacitances (the 1/f^3 region) is not modelled. Only the FM paths through
-  vctrl and the gate bias carry flicker noise, as .noise gives it at 1 MHz.
+- Flicker noise reaches the frequency through the tail (tail FM) and through
+  vctrl and the gate bias, as .noise gives it at 1 MHz. The pairs' own
+  flicker noise, which moves the nonlinear capacitances directly, is not
+  modelled.
+- df/dV is taken at a fixed tail current. Following the swing and the model
+  frequency both to the raised tail instead gives -3.63e10 Hz/A at tt against
+  -3.54e10 Hz/A from the product (driven runs of noise_tt), 0.2 dB apart.
+  About half of df/dV is the Groszkowski shift (-116 of -222 MHz/V at tt),
+  so the term follows that part of the model.
 - The swing run lasts 10 ns. A 30 ns scratch run at tt settled 0.9 % lower
   (0.719 V against 0.725 V), 0.08 dB in the estimate.
 
@@ -122,3 +163,10 @@ tests/faults/inductor_q_third.patch now writes the resistance for a Q of 3.3,
 which triples it. Scratch runs of the noise bench on a patched copy gave a
 loaded Q of 2.7, a swing of 261 and 268 mV and -99.83 and -100.57 dBc/Hz at tt
 and slow, so the fault is caught at both. The fast corner was not run.
+
+With the tail FM term, the noise bench on a patched copy (cap_bank.spice of
+13:26:59 UTC) gave a loaded Q of 2.72, a swing of 261 mV and -95.97 dBc/Hz at
+tt (tail FM -98.27 dBc/Hz, dV/dI 188 V/A, df/dV +306 MHz/V) and a loaded Q
+of 2.69, a swing of 299 mV and -96.97 dBc/Hz at fast, so the fault is still
+caught. The clean tree fails the row too (section 2), so the fault is caught
+for now whether or not the estimate sees the lower Q.
