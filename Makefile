@@ -14,7 +14,7 @@ CELLS := vco_core tail_bias cap_bank varactor tune_hold \
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout logic-test flow test signoff calibration crossings \
-        plots tables clean
+        after-done plots tables clean
 
 all: netlists rtl
 
@@ -114,6 +114,11 @@ calibration: netlists rtl layout
 	  --out build/signoff/calibration_tt
 	$(PYTHON) python/plot_calibration.py build/signoff/calibration_tt \
 	  build/calibration_tt.png
+
+# lo_cal as kit cells through a whole search and after done, outside CI
+after-done: netlists rtl layout
+	signoff sim -j 1 signoff/impetus_lo.toml after_done --corner tt \
+	  --out build/signoff/after_done_tt
 
 # ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI

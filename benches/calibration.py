@@ -19,9 +19,9 @@ TARGET_HZ = 5.3e9
 # done may come 1.486 us after en, which leaves 64 ns at the final code
 FINAL_SPAN = 30e-9
 
-# trap at 4 ps is a forty-seventh of the code-8 period and takes the run from
-# about an hour to about half; a run at 2.8 ps gave the same code sequence and
-# done time (doc/notes/calibration-step.md)
+# Trap at 4 ps with KLU is a forty-seventh of the code-8 period and saves a
+# quarter of the run. A run at 2.8 ps gave the same code sequence and done
+# time, and a final frequency 0.074 % higher (doc/notes/calibration-step.md).
 STEP = 4e-12
 
 
@@ -32,6 +32,10 @@ def main():
     control = [
         "meas tran t_done when v(done)=%g rise=1" % (supply() / 2),
         'echo "t_done = $&t_done"',
+        "meas tran after_vdd  avg i(vsup)  from=%g to=%g" % (T_STOP - FINAL_SPAN, T_STOP),
+        "meas tran after_vddd avg i(vsupd) from=%g to=%g" % (T_STOP - FINAL_SPAN, T_STOP),
+        "let after_done_ma = -(after_vdd + after_vddd)*1e3",
+        'echo "after_done_ma = $&after_done_ma"',
     ] + bit_measures(CODE_BITS + COUNT_BITS, T_STOP) + undefined_time() + [
         "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
         "let vcode = 8*(v(code3) gt %g) + 4*(v(code2) gt %g)"
@@ -40,10 +44,14 @@ def main():
         "wrdata %s vtank vcode v(done)" % waves,
     ]
     deck = wake_deck("whole macro calibrating", T_EN, T_STOP,
-                     ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(done)"]
+                     ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(done)", "i(vsup)", "i(vsupd)"]
                      + ["v(%s)" % bit for bit in CODE_BITS + COUNT_BITS],
                      control, step=STEP, klu=True)
-    figures, _ = spice.run(deck, "calibration", expect=["t_done", "code_undefined_ns"] + CODE_BITS)
+    figures, _ = spice.run(deck, "calibration",
+                           expect=["t_done", "code_undefined_ns", "after_done_ma"] + CODE_BITS)
+    if figures["t_done"] > T_STOP - FINAL_SPAN:
+        raise spice.SimulationError("done at %g s leaves less than the final span"
+                                    % figures["t_done"])
 
     settle = figures["t_done"] - T_EN
     code = word_at(figures, CODE_BITS, supply())
@@ -69,6 +77,7 @@ def main():
     print("step_mhz = %.2f" % (abs(f_code - f_neighbour) / 1e6))
     print("residual_steps = %.4f" % residual)
     print("code_undefined_ns = %.3f" % figures["code_undefined_ns"])
+    print("analog_after_done_ma = %.3f" % figures["after_done_ma"])
 
 
 def undefined_time():

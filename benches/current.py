@@ -18,11 +18,6 @@ LOGIC = os.path.join(ROOT, "build", "logic", "lo_cal_cells.spice")
 T_EN = 10e-9
 WINDOW = (70e-9, 120e-9)
 
-# Done comes at most 1.5 us after en, then 100 ns are averaged from 10 ns on
-DONE_MAX = 1.5e-6
-AFTER_DONE = (10e-9, 110e-9)
-
-
 def includes():
     for path in (KIT_CELLS, LOGIC):
         if not os.path.isfile(path):
@@ -76,12 +71,12 @@ def analog_current():
     return figures["analog_ma"], figures["div_hz"]
 
 
-def logic_deck(title, div_hz):
-    """lo_cal alone as kit cells, with ref_clk at 50 MHz and en at T_EN."""
+def logic_deck(title, div_hz, ref_source):
+    """lo_cal alone as kit cells, with en at T_EN."""
     period = 1.0 / div_hz
     return (["* " + title, spice.corner_header(rf=False)] + includes()
             + ["vsupd vddd 0 {vddd}",
-               "vref  ref_s 0 pulse(0 {vddd} 3n 100p 100p 9.9n 20n)",
+               ref_source,
                "rref  ref_s ref_clk 50",
                "ven   en_s 0 pwl(0 {vddd/2} 1n {vddd/2} 1.1n 0 %g 0 %g {vddd})"
                % (T_EN, T_EN + 100e-12),
@@ -97,36 +92,20 @@ def logic_deck(title, div_hz):
 
 
 def logic_current(div_hz):
-    """lo_cal as kit cells through a whole search, at the analog run's clock.
-
-    Returns the supply current in mA while counting and after done, and the
-    time of done after en.
-    """
+    """lo_cal as kit cells while counting, at the analog run's clock."""
     start, stop = WINDOW
-    after_start, after_stop = AFTER_DONE
-    # The search is 12 times as long as the counting window, so the run takes
-    # KLU and a 50 ps step. Over the counting window this gives the figure of
-    # the default solver at a 10 ps step to 0.1 %.
+    # KLU at a 50 ps step gives the figure of the default solver at 10 ps to
+    # 0.1 % in a third of the time (doc/notes/current-bench-runtime.md)
     deck = "\n".join(
-        logic_deck("lo_cal current while counting and after done", div_hz)
-        + [".option klu", ".save i(vsupd) v(done)", ".control",
-           "tran 10p %g 0 50p" % (T_EN + DONE_MAX + after_stop),
+        logic_deck("lo_cal current while counting", div_hz,
+                   "vref  ref_s 0 pulse(0 {vddd} 3n 100p 100p 9.9n 20n)")
+        + [".option klu", ".save i(vsupd)", ".control",
+           "tran 10p %g 0 50p" % stop,
            "meas tran logic_vddd avg i(vsupd) from=%g to=%g" % (start, stop),
            "let logic_ma = -logic_vddd*1e3",
-           'echo "logic_ma = $&logic_ma"',
-           "meas tran done_at when v(done)=%g rise=1" % (supply() / 2),
-           "let done_ns = (done_at - %g)*1e9" % T_EN,
-           'echo "done_ns = $&done_ns"',
-           "let after_from = done_at + %g" % after_start,
-           "let after_to = done_at + %g" % after_stop,
-           "meas tran after_vddd avg i(vsupd) from=$&after_from to=$&after_to",
-           "let after_ma = -after_vddd*1e3",
-           'echo "after_ma = $&after_ma"', ".endc", ".end"])
-    figures, _ = spice.run(deck, "logic", expect=["logic_ma", "done_ns", "after_ma"])
-    if not 0 < figures["done_ns"] <= DONE_MAX * 1e9:
-        raise spice.SimulationError("lo_cal as kit cells gave done %g ns after en"
-                                    % figures["done_ns"])
-    return figures["logic_ma"], figures["after_ma"], figures["done_ns"]
+           'echo "logic_ma = $&logic_ma"', ".endc", ".end"])
+    figures, _ = spice.run(deck, "logic", expect=["logic_ma"])
+    return figures["logic_ma"]
 
 
 def main():
@@ -137,14 +116,11 @@ def main():
         return
 
     analog, div_hz = analog_current()
-    logic, after, done_ns = logic_current(div_hz)
+    logic = logic_current(div_hz)
     print("active_analog_ma = %.3f" % analog)
     print("active_logic_ma = %.3f" % logic)
     print("div8_mhz = %.1f" % (div_hz / 1e6))
     print("active_ma = %.3f" % (analog + logic))
-    print("logic_done_ns = %.1f" % done_ns)
-    print("logic_after_done_ma = %.3f" % after)
-    print("after_done_ma = %.3f" % (analog + after))
 
 
 if __name__ == "__main__":

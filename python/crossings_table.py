@@ -33,6 +33,15 @@ def rows(log):
     return found
 
 
+def figures(log, bench):
+    """The figure line that signoff sim prints for a bench without rows."""
+    with open(log) as handle:
+        for line in handle:
+            if line.startswith(bench + " ") and ": " in line:
+                return line.split(": ", 1)[1].strip()
+    return ""
+
+
 def main(folder, out, run):
     logs = sorted(glob.glob(os.path.join(folder, "*.log")))
     if not logs:
@@ -42,8 +51,13 @@ def main(folder, out, run):
         bench, corner = os.path.basename(log)[:-4].split("@")
         found = rows(log)
         if not found:
-            lines.append("| %s | %s | (none) | no row printed, see %s |\n"
-                         % (bench, corner, os.path.relpath(log)))
+            printed = figures(log, bench)
+            if printed:
+                lines.append("| %s | %s | (none) | no row at this crossing; printed %s |\n"
+                             % (bench, corner, printed.replace("|", "/")))
+            else:
+                lines.append("| %s | %s | (none) | no row and no figure printed, see %s |\n"
+                             % (bench, corner, os.path.relpath(log)))
         for name, status, detail in found:
             lines.append("| %s | %s | %s | %s: %s |\n"
                          % (bench, corner, name, status, detail.replace("|", "/")))

@@ -128,7 +128,8 @@ kit's OpenROAD flow into build/flow:
 The tests run the project's pytest (measurement code, deck runner, extraction
 script, the model's pure functions, the Leeson function and the Icarus
 testbenches of lo_cal) and then `signoff run` on every configuration in
-signoff/ (the macro and the three drawn cells):
+signoff/ (the macro and the three drawn cells). The four runs start together,
+and each log is printed once its run ends:
 
     make test
 
@@ -143,6 +144,11 @@ The crossings of the specification's ranges that the locked corners leave out
 run outside CI and rewrite doc/crossings.md:
 
     make crossings
+
+lo_cal as kit cells through a whole search, for its current after done, takes
+about two hours and runs outside CI as well:
+
+    make after-done
 
 .ci/run installs the Python packages that these use, builds the netlists and the
 RTL from source, draws the layouts and calls `make test`. The clean-clone run

@@ -94,3 +94,17 @@ The buffer testbench now biases lo_buffer through tail_bias, which delivers
 410.2 mV at 85 C and 489.3 mV at -40 C, so the row holds by 10.2 mV (scratch
 run `signoff sim signoff/impetus_lo.toml buffer --corner slow --at
 temp=-40,85`, doc/notes/dr-33-block-bias.md).
+
+## 8 Crossings on tail_bias
+
+With the buffer biased from tail_bias, `make crossings` (doc/crossings.md)
+gives 391.5 mV at ff, 1.08 V, 85 C and 395.3 mV at ss, 1.08 V, 85 C with bcs
+passives, against 400 mV, while the slow corner at 85 C holds at 410.2 mV. A
+tail mirror of 50 instead of 46 unit fingers (8.7 % more current) raised the
+swing at slow, 85 C from 410.2 to 412.5 mV and at ff, 1.08 V, 85 C from
+391.5 to 393.1 mV only
+(`signoff sim -j 1 crossings/impetus_lo_crossings.toml buffer --corner C
+--samples 0`, scratch runs), so the hot buffer is limited by its gain at
+5.6 GHz into 40 fF and div_cml rather than by its tail. The mirror was left at
+46 fingers, and both crossings stand in signoff/pending. A mend needs a lower
+load resistance with more tail current, or a wider pair.
