@@ -115,7 +115,7 @@ calibration: netlists rtl layout
 	$(PYTHON) python/plot_calibration.py build/signoff/calibration_tt \
 	  build/calibration_tt.png
 
-# lo_cal as kit cells through a whole search and after done, outside CI
+# lo_cal as kit cells after done, outside CI
 after-done: netlists rtl layout
 	signoff sim -j 1 signoff/impetus_lo.toml after_done --corner tt \
 	  --out build/signoff/after_done_tt

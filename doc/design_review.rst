@@ -307,7 +307,8 @@ The built macro was reviewed by a clean-clone run of its CI, by reading its
 model, benches, schematics and layout scripts, by the tank waveforms of the
 whole bench at three corners and by a directed check of lo_cal against an
 independent model of the search. The repairs of this release are listed below.
-Figures named "sign-off run" are those of the run that doc/datasheet.md names.
+Figures are those of the clean-clone run of commit 61aef52 that
+doc/datasheet.md names, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -327,8 +328,10 @@ Figures named "sign-off run" are those of the run that doc/datasheet.md names.
      - No window opens after the fourth, and the divided-clock domain holds
        every register once the search has finished, so nothing in lo_cal
        toggles after done but the synchronisers that en clears.
-     - logic_bench (toggle count of the divided-clock registers after done,
-       none allowed); current bench prints the supply current after done
+     - logic_bench (three cases count the toggles of every register for 3 us
+       after done, none allowed: 0 in the sign-off run); the calibration bench
+       prints the analog current after done (8.93 mA at tt against 8.96 mA
+       while counting), and make after-done gives lo_cal's own on kit cells
    * - DR-29
      - The Groszkowski term divided the core current's harmonics by its whole
        fundamental, whose capacitive part is 1.5 to 2.4 times its in-phase
@@ -340,7 +343,10 @@ Figures named "sign-off run" are those of the run that doc/datasheet.md names.
        at its own swing, found from driven trials at that code.
      - tests/test_model_frequency.py (a fundamental three times as much in
        quadrature as in phase); count row with the model's unrounded count
-       and the count's bias printed; model_agreement at codes 0, 8 and 15
+       and the count's bias printed (bias 0.10, -0.52 and -0.80 count, the
+       model 0.13 to 0.17 % above the window's own frequency, errors 0, 1
+       and 1); model_agreement at codes 0, 8 and 15 (0.04, 0.07 and 0.05 %
+       at tt, slow and fast, 0.64 % before at fast)
    * - DR-30
      - The whole bench placed the first window on the fourth reference edge
        after en. At the fast corner the window opens one period earlier, so
@@ -350,7 +356,8 @@ Figures named "sign-off run" are those of the run that doc/datasheet.md names.
      - The bench takes the first window from lo_cal's own first code change:
        the window ends on the last ref_clk edge before it and is 16 periods
        long.
-     - whole bench at every corner (window_start_ns, window_drift_counts)
+     - whole bench at every corner (the window opens at 63 ns at fast and
+       83 ns at tt and slow; drift 0.03 count or less)
    * - DR-31
      - code1_ceiling and the divider benches' top frequency were judged on the
        AC resonance. As oscillations, code 1 at mid-supply ran at 6.03 GHz at
@@ -363,9 +370,10 @@ Figures named "sign-off run" are those of the run that doc/datasheet.md names.
        the new row top_frequency holds code 0 at vdd - 0.2 V at least 3 %
        under the 6.6 GHz that the prescaler, divider and chain benches try
        (doc/notes/dr-31-divider-top.md).
-     - code1_ceiling and top_frequency (bench search); prescaler_high,
-       divider_ratio, chain_ratio, chain_ratio_mismatch; cover_high at the
-       slow corner
+     - code1_ceiling (5.942 GHz at fast) and top_frequency (6.239 GHz at
+       fast), bench search; prescaler_high, divider_ratio, chain_ratio,
+       chain_ratio_mismatch at 6.6 GHz; cover_high at the slow corner
+       (6.016 GHz)
    * - DR-32
      - The phase-noise estimate left out the tail current's noise at the
        offset, which moves the swing of the current-limited core and through
@@ -377,7 +385,7 @@ Figures named "sign-off run" are those of the run that doc/datasheet.md names.
        currents. With it the estimate misses -104 dBc/Hz at every corner, and
        the circuit is not mended in this release (doc/notes/tail-noise-fm.md).
      - noise bench (tail_fm_dbc and its share at every corner); phase_noise
-       row, listed in signoff/pending
+       row at -100.9, -103.4 and -99.3 dBc/Hz, listed in signoff/pending
    * - DR-33
      - The buffer and prescaler benches biased their block with an ideal
        50 uA current instead of tail_bias.
@@ -393,4 +401,5 @@ Figures named "sign-off run" are those of the run that doc/datasheet.md names.
      - serious
      - ``make crossings`` runs on the final cells, and doc/crossings.md is
        committed with its generator and commit.
-     - doc/crossings.md; failures listed in signoff/pending
+     - doc/crossings.md (commit c6b6456); buffer_swing at ff and ss, 1.08 V,
+       85 C listed in signoff/pending

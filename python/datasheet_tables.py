@@ -41,8 +41,10 @@ def bench_sources(config):
         elif name == "flow":
             sources[name] = "flow"
         elif "deck" in bench:
+            # comments may name a drawn cell that the deck does not hold
             with open(os.path.join(ROOT, bench["deck"])) as handle:
-                text = handle.read()
+                text = "\n".join(line.split(";")[0] for line in handle
+                                  if not line.lstrip().startswith("*"))
             drawn = any(re.search(r"\b%s\b" % cell, text) for cell in DRAWN)
             sources[name] = "extracted" if drawn else "schematic"
         else:

@@ -63,52 +63,51 @@ temperature from -40 to 85 C.
 
 doc/datasheet.md gives every row of the specification and of the project at
 every corner, each marked as model, schematic or extracted, with the model's
-terms, the phase-noise estimate and the main curves. Its figures come from
-the clean-clone run of .ci/run on commit 061e083 (signoff run
-signoff/impetus_lo.toml). In that run every row of the specification is met at
-every corner it names, except the two stretch goals, which gate nothing. Its
-spec check ended open, because two project rows, tail_on and hold_settle, are
-out of reach after three recorded attempts (section 5). The run ended in
-SIGNOFF FAIL at the macro's faults check: the bank's MSB fault, the bank's contact
-fault (cap_bank, SIGNOFF PASS) and the logic fault were caught, but the
-inductor fault of that commit (series resistance doubled) was not, because the
-wider tune_hold switch had lowered the noise at the slow corner. It was
-replaced by a tripled resistance, which scratch runs of the noise bench catch
-at tt and slow (doc/notes/phase-noise-estimate.md).
+terms, the phase-noise estimate and the main curves. Its figures come from the
+clean-clone run of .ci/run on commit 61aef52 (signoff run
+signoff/impetus_lo.toml), which exited 0. vco_core, cap_bank and varactor end in
+SIGNOFF PASS, and the macro in SIGNOFF OPEN with 43 of 46 rows met. The open
+rows are phase_noise, missed at every corner since the estimate carries the
+tail current's noise as an FM path (section 5), and tail_on and hold_settle,
+out of reach after three recorded attempts. Three of the four planted faults
+are caught (bank MSB, bank contact, logic). The inductor fault cannot be caught
+while phase_noise misses on the clean tree, and it is listed in
+signoff/pending.
 
-The worst figure of each row of the specification is listed below.
+The worst figure of each row of the specification in that run is listed below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| startup | 20 max ns | 15.924 | slow | met |
-| startup_stretch | 10 max ns | 15.924 | slow | missed (stretch) |
-| count | 1 max counts | 1.0 | fast | met |
+| startup | 20 max ns | 16.016 | slow | met |
+| startup_stretch | 10 max ns | 16.016 | slow | missed (stretch) |
+| count | 1 max counts | 1 | slow | met |
 | calibration_time | 1.5 max us | 1.4541 | tt | met |
-| calibration_residual | 1 max steps | 0.3052 | tt | met |
+| calibration_residual | 1 max steps | 0.1627 | tt | met |
 | search_time | 1.5 max us | 1.463 | tt | met |
-| search_residual | 1 max steps | 0.5001 | fast | met |
-| phase_noise | -104 max dBc/Hz | -107.1 | slow | met |
-| phase_noise_stretch | -110 max dBc/Hz | -107.1 | slow | missed (stretch) |
-| model_agreement | 1 max % | 0.6449 | fast | met |
-| cover_low | 5 max GHz | 4.79017 | fast | met |
-| cover_high | 5.6 min GHz | 6.12743 | slow | met |
-| band_overlap | 0 min MHz | 98.549 | slow | met |
-| band_overlap_mismatch | 0 min MHz | 127.19 | tt sample 1 | met |
-| buffer_swing | 400 min mV | 421.424 | slow temp=85 | met |
-| active_current | 14 max mA | 9.758 | tt | met |
-| sleep_current | 2 max uA | 0.7784 | tt temp=85 | met |
-| logic_bench | 0 max failures | 0.0 | tt | met |
-| logic_reset | 0 max outputs | 0.0 | tt | met |
-| flow_routing | 0 max violations | 0.0 | tt | met |
-| flow_setup | 0 min ns | 0.1404 | tt | met |
-| flow_hold | 0 min ns | 0.1218 | tt | met |
-| flow_counter_clock | 750 min MHz | 750.0 | tt | met |
-| flow_derate | 5 min % | 5.0 | tt | met |
+| search_residual | 1 max steps | 0.5651 | fast | met |
+| phase_noise | -104 max dBc/Hz | -99.28 | fast | missed |
+| phase_noise_stretch | -110 max dBc/Hz | -99.28 | fast | missed (stretch) |
+| model_agreement | 1 max % | 0.0732 | slow | met |
+| cover_low | 5 max GHz | 4.74559 | fast | met |
+| cover_high | 5.6 min GHz | 6.01579 | slow | met |
+| band_overlap | 0 min MHz | 95.47 | slow | met |
+| band_overlap_mismatch | 0 min MHz | 123.301 | tt sample 10 | met |
+| buffer_swing | 400 min mV | 410.214 | slow temp=85 | met |
+| active_current | 14 max mA | 9.75 | tt | met |
+| sleep_current | 2 max uA | 0.7979 | tt temp=85 | met |
+| logic_bench | 0 max failures | 0 | tt | met |
+| logic_reset | 0 max outputs | 0 | tt | met |
+| flow_routing | 0 max violations | 0 | tt | met |
+| flow_setup | 0 min ns | 0.1164 | tt | met |
+| flow_hold | 0 min ns | 0.1166 | tt | met |
+| flow_counter_clock | 750 min MHz | 750 | tt | met |
+| flow_derate | 5 min % | 5 | tt | met |
 
 The crossings of the specification's ranges that the locked corners leave out
-are in doc/crossings.md (commit 26b0194). The divider chain, which failed two
-of them there, was mended and run again at those crossings in scratch runs
-(doc/notes/crossings-divider.md).
+are in doc/crossings.md (`make crossings` on commit c6b6456, whose cells and
+block benches it ran). Every block works there. tail_on and hold_settle miss
+as they do at the sign-off corners, and buffer_swing misses 400 mV at ff and ss
+at 1.08 V and 85 C (391.5 and 395.3 mV), both listed in signoff/pending.
 
 ## 4 Use
 
@@ -145,33 +144,69 @@ run outside CI and rewrite doc/crossings.md:
 
     make crossings
 
-lo_cal as kit cells through a whole search, for its current after done, takes
-about two hours and runs outside CI as well:
+lo_cal's current after done, on kit cells, runs outside CI as well:
 
     make after-done
 
 .ci/run installs the Python packages that these use, builds the netlists and the
 RTL from source, draws the layouts and calls `make test`. The clean-clone run
-of commit 061e083, whose figures the datasheet gives, took 72.1 minutes on 8
-cores (4327 s, measured around .ci/run with an empty HOME). It stopped at the
-macro's faults check (section 3), so vco_core and varactor were not run in it.
-They passed in the clean-clone run of commit 2961aae, and neither cell, its
-layout script nor its bench has changed since. The calibration transient and
-the current bench (about 60 minutes each) are the longest runs. The clean-clone
-run of commit 3bdb5b3, with the doubled-resistance fault replaced by a tripled
-one, took 67.8 minutes (4070 s, same measure) and exited 0: the macro ended in
-SIGNOFF OPEN with only tail_on and hold_settle open, vco_core, cap_bank and
-varactor in SIGNOFF PASS, and all four planted faults caught (the inductor
-fault at -99.8, -100.6 and -99.9 dBc/Hz at tt, slow and fast).
+of commit 61aef52 took 71.0 minutes on 8 cores (4257 s, measured around .ci/run
+with an empty HOME), while one more simulation (make after-done) ran beside it
+throughout. It is over the 45 minutes aimed at: the calibration transient alone
+takes an hour of wall time with nine simulations sharing eight cores, and the
+wall times of all the macro's bench runs add up to 8.0 hours. The wall time of each
+bench in that run is listed below, from the file times of its run folders
+(build/signoff/impetus_lo/spec), with the run's minute at which it started and
+ended.
+
+| Bench | Runs | Longest run (min) | Started to ended (min) |
+|---|---|---|---|
+| calibration | 1 | 62.0 (tt) | 0.0 to 62.0 |
+| whole | 4 | 28.6 (fast, 1.08 V) | 0.0 to 64.3 |
+| search | 3 | 35.7 (slow) | 0.0 to 35.7 |
+| current | 2 | 25.8 (tt) | 34.9 to 60.8 |
+| divider | 3 | 22.9 (slow) | 37.5 to 61.7 |
+| agreement | 3 | 13.6 (slow) | 9.2 to 33.2 |
+| tuning | 13 | 6.7 (tt, sample 4) | 24.1 to 39.0 |
+| bank_step | 1 | 6.8 (fast) | 48.4 to 55.2 |
+| step_check | 1 | 4.4 (tt) | 48.6 to 53.1 |
+| flow | 1 | 4.0 | 35.6 to 39.5 |
+| noise | 3 | 3.5 (tt) | 0.0 to 9.2 |
+| chain | 10 | 1.7 (tt, sample 6) | 39.5 to 46.8 |
+| varactor_cv, hold, prescaler, bias_loops, bias_timing, buffer, logic, vco | 1 to 3 each | 0.9 or less | 34.5 to 48.6 |
+
+The faults check followed the benches and took 5.4 minutes, and the drawn
+cells' configurations ran beside the macro's in under a minute each. Against
+the run of commit 3bdb5b3 (67.8 minutes), the calibration transient runs trap at
+4 ps with KLU (a quarter less CPU time, doc/notes/calibration-step.md), the
+sleep run of the current bench takes a 1 ns limit with KLU (4 instead of 18
+minutes, doc/notes/current-bench-runtime.md), the divider bench takes KLU (3 %
+less, doc/notes/divider-bench-runtime.md) and the three drawn cells run beside
+the macro. The model now drives every code at its own swing, which makes the
+search bench about 50 driven runs a corner instead of 21. KLU on the whole
+bench gave the same figures and no measurable saving.
 
 ## 5 Open items
 
 Everything that is not met stands in signoff/pending, which every sign-off run
-prints. Two project rows are out of reach after three recorded attempts each:
-tail_on (doc/notes/dr-8-tail-timing.md) and hold_settle
-(doc/notes/tune_hold-settling.md). Their best figures are in section 9 of the
-datasheet. The stretch goals startup_stretch and phase_noise_stretch are missed
-at some corners; they gate nothing.
+prints.
+
+- phase_noise misses -104 dBc/Hz at every corner since the estimate carries the
+  tail current's noise at 1 MHz as an FM path through the swing (DR-32). The
+  tail copies 60 times the noise of iref's chain and of its own reference, and
+  the frequency moves with the swing through the pairs' capacitance and the
+  Groszkowski shift. The circuit is not mended yet (doc/notes/tail-noise-fm.md).
+  With the row missed on the clean tree, the planted inductor fault, which
+  lowers the estimate further, cannot be caught, and it is listed too.
+- tail_on and hold_settle, two project rows, are out of reach after three
+  recorded attempts each. The records are doc/out_of_reach/tail_on_1.md to _3.md
+  and hold_settle_1.md to _3.md, named in each row's out_of_reach key, with the
+  analysis that shows why this design cannot meet them.
+- buffer_swing misses 400 mV at two crossings outside the sign-off corners
+  (ff and ss at 1.08 V and 85 C), doc/crossings.md.
+
+The stretch goals startup_stretch and phase_noise_stretch are missed at some
+corners and gate nothing.
 
 ## 6 Sign-off
 
@@ -192,7 +227,8 @@ parts in signoff/pending are still open.
   covers each.
 - doc/notes/: one short note for each design failure met, with its cause and fix.
 - doc/crossings.md: every block bench at the crossings of the ranges, generated
-  by `make crossings`.
+  by `make crossings` (python/crossings_table.py).
+- doc/out_of_reach/: the three recorded attempts of each row out of reach.
 - doc/layout_vco_core.png, doc/layout_cap_bank.png, doc/layout_varactor.png:
   the drawn cells, plotted by layout/plot.py from the GDS that `make layout`
   writes.

@@ -99,6 +99,12 @@ to one. A new bank bit is closed three divided-clock periods before a rejected
 one is opened, so the bank never passes through a lower code. done stays low
 while the divided clock does not run.
 
+The reference timer counts its windows and stops in the fourth window's guard
+period, so no fifth window opens. Once the search has finished, the
+divided-clock domain holds its counter in its restart state and every other
+register as it is. After done no register of lo_cal toggles, and only the clock
+pins of the divided-clock domain follow VCO / 8 (DR-28).
+
 ## 4 Operating conditions
 
 The macro is specified over the conditions below. The three sign-off corners and
@@ -117,7 +123,8 @@ the crossings that were run outside CI are listed in section 5.
 ### 5.1 Sources of the figures
 
 Every figure in this section comes from one run: the clean-clone run of .ci/run
-on commit 061e083 (signoff run signoff/impetus_lo.toml). vco_core, cap_bank and
+on commit 61aef52 (signoff run signoff/impetus_lo.toml), unless a figure names
+another run. vco_core, cap_bank and
 varactor are simulated from their extracted netlists (capacitance only,
 layout/extract.py) and the other blocks from their schematics. The Source column
 marks each row as extracted (its bench holds a drawn cell), schematic (it holds
@@ -138,28 +145,28 @@ temperature or over mismatch samples.
 
 | Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup | 20 max | ns | 9.824 | 15.924 | 8.643 |  | extracted | met |
-| startup_stretch | 10 max | ns | 9.824 | 15.924 | 8.643 |  | extracted | missed (stretch) |
-| count | 1 max | counts | 0.0 | 0.0 | 1.0 |  | extracted | met |
+| startup | 20 max | ns | 9.981 | 16.016 | 8.763 |  | extracted | met |
+| startup_stretch | 10 max | ns | 9.981 | 16.016 | 8.763 |  | extracted | missed (stretch) |
+| count | 1 max | counts | 0.0 | 1.0 | 1.0 |  | extracted | met |
 | calibration_time | 1.5 max | us | 1.4541 |  |  |  | extracted | met |
-| calibration_residual | 1 max | steps | 0.3052 |  |  |  | extracted | met |
+| calibration_residual | 1 max | steps | 0.1627 |  |  |  | extracted | met |
 | search_time | 1.5 max | us | 1.463 | 1.463 | 1.463 |  | model | met |
-| search_residual | 1 max | steps | 0.1991 | 0.0689 | 0.5001 |  | model | met |
-| phase_noise | -104 max | dBc/Hz | -108.04 | -107.1 | -107.83 |  | model | met |
-| phase_noise_stretch | -110 max | dBc/Hz | -108.04 | -107.1 | -107.83 |  | model | missed (stretch) |
-| model_agreement | 1 max | % | 0.3875 | 0.165 | 0.6449 |  | model and extracted | met |
-| cover_low | 5 max | GHz | 4.66366 | 4.54178 | 4.79017 |  | extracted | met |
-| cover_high | 5.6 min | GHz | 6.21906 | 6.12743 | 6.2991 |  | extracted | met |
-| band_overlap | 0 min | MHz | 127.539 | 98.549 | 159.695 |  | extracted | met |
-| band_overlap_mismatch | 0 min | MHz |  |  |  | 127.19 worst of 10 samples (tt sample 1) | extracted | met |
-| buffer_swing | 400 min | mV |  |  |  | 497.685 at slow temp=-40; 421.424 at slow temp=85 | schematic | met |
-| active_current | 14 max | mA | 9.758 |  |  |  | extracted | met |
-| sleep_current | 2 max | uA |  |  |  | 0.7784 at tt temp=85 | extracted | met |
+| search_residual | 1 max | steps | 0.3806 | 0.2176 | 0.5651 |  | model | met |
+| phase_noise | -104 max | dBc/Hz | -100.92 | -103.42 | -99.28 |  | model | missed |
+| phase_noise_stretch | -110 max | dBc/Hz | -100.92 | -103.42 | -99.28 |  | model | missed (stretch) |
+| model_agreement | 1 max | % | 0.0425 | 0.0732 | 0.0503 |  | model and extracted | met |
+| cover_low | 5 max | GHz | 4.61794 | 4.49533 | 4.74559 |  | extracted | met |
+| cover_high | 5.6 min | GHz | 6.1127 | 6.01579 | 6.19939 |  | extracted | met |
+| band_overlap | 0 min | MHz | 123.7 | 95.47 | 155.103 |  | extracted | met |
+| band_overlap_mismatch | 0 min | MHz |  |  |  | 123.301 worst of 10 samples (tt sample 10) | extracted | met |
+| buffer_swing | 400 min | mV |  |  |  | 489.335 at slow temp=-40; 410.214 at slow temp=85 | schematic | met |
+| active_current | 14 max | mA | 9.75 |  |  |  | extracted | met |
+| sleep_current | 2 max | uA |  |  |  | 0.7979 at tt temp=85 | extracted | met |
 | logic_bench | 0 max | failures | 0.0 |  |  |  | RTL | met |
 | logic_reset | 0 max | outputs | 0.0 |  |  |  | RTL | met |
 | flow_routing | 0 max | violations | 0.0 |  |  |  | flow | met |
-| flow_setup | 0 min | ns | 0.1404 |  |  |  | flow | met |
-| flow_hold | 0 min | ns | 0.1218 |  |  |  | flow | met |
+| flow_setup | 0 min | ns | 0.1164 |  |  |  | flow | met |
+| flow_hold | 0 min | ns | 0.1166 |  |  |  | flow | met |
 | flow_counter_clock | 750 min | MHz | 750.0 |  |  |  | flow | met |
 | flow_derate | 5 min | % | 5.0 |  |  |  | flow | met |
 
@@ -170,42 +177,49 @@ They are listed below.
 
 | Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup_tt | 20 max | ns | 9.824 |  |  |  | extracted | met |
-| vco_swing | 500 min | mV | 700.8 | 658.8 | 755.2 |  | extracted | met |
-| vco_swing_low_supply | 500 min | mV |  |  |  | 688.3 at fast vdd=1.08 | extracted | met |
+| startup_tt | 20 max | ns | 9.981 |  |  |  | extracted | met |
+| vco_swing | 500 min | mV | 692.6 | 648.9 | 748.2 |  | extracted | met |
+| vco_swing_low_supply | 500 min | mV |  |  |  | 681.8 at fast vdd=1.08 | extracted | met |
 | tail_current | 2.6 to 3.5 | mA | 2.99609 | 2.7559 | 3.43432 |  | extracted | met |
-| cm_loop_margin | 45 min | deg |  | 96.8678 | 98.8641 |  | extracted | met |
-| tail_loop_margin | 45 min | deg | 91.5035 | 89.6755 | 95.4248 |  | extracted | met |
+| cm_loop_margin | 45 min | deg |  | 96.8467 | 98.8418 |  | extracted | met |
+| tail_loop_margin | 45 min | deg | 91.5634 | 89.7602 | 95.457 |  | extracted | met |
 | tail_headroom | 0 min | mV |  | 32.4056 |  |  | extracted | met |
 | core_capacitance | 400 max | fF | 243.31 | 246.263 | 243.716 |  | extracted | met |
-| reach_up | 0.9 min | steps | 1.51119 | 1.27134 | 1.79613 |  | extracted | met |
-| reach_down | 0.9 min | steps | 1.31092 | 1.08707 | 1.58589 |  | extracted | met |
-| code1_ceiling | 6 max | GHz |  |  | 5.97187 |  | extracted | met |
-| band_order | 30 min | MHz | 59.014 | 60.715 | 56.623 |  | extracted | met |
+| reach_up | 0.9 min | steps | 1.51226 | 1.27229 | 1.79739 |  | extracted | met |
+| reach_down | 0.9 min | steps | 1.31247 | 1.08812 | 1.58811 |  | extracted | met |
+| code1_ceiling | 6 max | GHz |  |  | 5.94229 |  | model | met |
+| top_frequency | 6.4 max | GHz | 6.20495 | 6.13976 | 6.23949 |  | model | met |
+| band_order | 30 min | MHz | 57.241 | 58.823 | 54.998 |  | extracted | met |
 | prescaler_low | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
 | prescaler_high | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
 | divider_ratio | 3.99 to 4.01 | ratio | 4.0 | 4.0 | 4.0 |  | schematic | met |
 | chain_ratio | 7.99 to 8.01 | ratio | 8.0 | 8.0 | 8.0 |  | schematic | met |
 | chain_ratio_mismatch | 7.99 to 8.01 | ratio |  |  |  | 8.0 worst of 10 samples (tt sample 1) | schematic | met |
-| band_order_mismatch | 30 min | MHz |  |  |  | 58.871 worst of 10 samples (tt sample 10) | extracted | met |
+| band_order_mismatch | 30 min | MHz |  |  |  | 57.154 worst of 10 samples (tt sample 6) | extracted | met |
 | hold_settle | 10 max | ns | 53.0111 | 53.0004 | 53.0023 |  | extracted | missed |
 | varactor_range | 54 min | fF | 84.4741 | 78.4001 | 90.0441 |  | extracted | met |
 | tail_on | 3 max | ns | 8.13654 | 19.0307 | 8.28396 |  | extracted | missed |
-| code_change | 6 max | GHz |  |  | 5.73311 |  | extracted | met |
-| step_accuracy | 0.1 max | % | 0.0462768 |  |  |  | extracted | met |
+| code_change | 6 max | GHz |  |  | 5.66016 |  | extracted | met |
+| step_accuracy | 0.1 max | % | 0.0447009 |  |  |  | extracted | met |
 
 ### 5.4 Frequency model
 
 The model (python/impetus_lo/model/frequency.py) starts from the AC resonance of
 the extracted tank with vco_core at its bias point and adds two large-signal
-terms. The swing-averaged capacitance of each block comes from runs that drive
-the blocks with the corner's swing through a floating source in place of the
-inductor, and the swing is the amplitude at which the blocks' in-phase current
-cancels the inductor's loss. The Groszkowski term follows from the loaded Q and
-the harmonics of the core current in the same runs:
+terms. Each code is modelled at its own swing. The blocks are driven through a
+floating source in place of the inductor, first at 0.60 and 0.80 V and then in
+steps of 0.15 V outward until the blocks' net in-phase current changes sign, and
+the swing is where that current cancels the inductor's loss (describing
+function). One more run at the swing gives each block's swing-averaged
+capacitance and the harmonics of the core current:
 
     f = f_ac (1 - dC / (2 C)) (1 + df_G / f)
     df_G / f = -1 / (2 Q^2) * sum over n >= 2 of n^2 / (n^2 - 1) * (I_n / I_1)^2
+
+I_1 is the core's fundamental current in phase with the tank voltage, the part
+that supplies the tank's loss. The whole fundamental is 1.5 to 2.4 times larger,
+because most of it charges the pairs' capacitance, and dividing by it made the
+term 3 to 7 times too small (DR-29, doc/notes/model-groszkowski-in-phase.md).
 
 The model is never fitted to the transients that it is compared with. Its terms
 at code 8 and its agreement with free-running transients of the same tank at
@@ -213,71 +227,95 @@ codes 0, 8 and 15 are listed below.
 
 | Term | tt | slow | fast |
 |---|---|---|---|
-| AC resonance (GHz) | 5.2215 | 5.10111 | 5.3416 |
-| swing (mV) | 671.3 | 625 | 730.3 |
-| tank capacitance (fF) | 918.88 | 962.26 | 878.45 |
-| core, swing-averaged less small-signal (fF) | -30.195 | -37.651 | -20.43 |
-| varactor (fF) | -3.326 | -3.641 | -3.199 |
-| bank (fF) | 0.236 | 0.01 | 0.233 |
-| buffer (fF) | -0.428 | -0.414 | -0.382 |
-| capacitance term (%) | 1.8344 | 2.1666 | 1.3534 |
-| loaded Q, core left out | 7.76 | 7.51 | 7.95 |
-| third harmonic of the core current, I3/I1 | 0.1713 | 0.1479 | 0.2228 |
-| Groszkowski term (%) | -0.0283 | -0.0225 | -0.0453 |
-| model (GHz) | 5.31578 | 5.21045 | 5.41144 |
-| transient (GHz) | 5.3124 | 5.21006 | 5.40196 |
-| model error at code 0 (%) | 0.3875 | 0.165 | 0.6449 |
-| model error at code 8 (%) | 0.0637 | 0.0075 | 0.1754 |
-| model error at code 15 (%) | -0.0225 | 0.0263 | -0.0218 |
+| AC resonance (GHz) | 5.15786 | 5.03586 | 5.28023 |
+| swing at code 8 (mV) | 664.5 | 613.1 | 725.8 |
+| swing at code 0 (mV) | 758.7 | 736.4 | 798.9 |
+| swing at code 15 (mV) | 592.4 | 534.9 | 669.1 |
+| tank capacitance (fF) | 941.44 | 987.06 | 898.77 |
+| core, swing-averaged less small-signal (fF) | -30.84 | -38.06 | -20.995 |
+| varactor (fF) | -3.325 | -3.394 | -3.187 |
+| bank (fF) | 0.122 | 0.212 | 0.199 |
+| buffer (fF) | -0.423 | -0.397 | -0.379 |
+| capacitance term (%) | 1.8305 | 2.1093 | 1.3553 |
+| loaded Q, core left out | 7.71 | 7.47 | 7.91 |
+| third harmonic over the in-phase fundamental, I3/I1 | 0.3456 | 0.2774 | 0.4954 |
+| Groszkowski term (%) | -0.1163 | -0.08 | -0.2264 |
+| model (GHz) | 5.24616 | 5.13797 | 5.33968 |
+| transient (GHz) | 5.24701 | 5.14174 | 5.34051 |
+| model error at code 0 (%) | -0.0336 | -0.0501 | -0.0503 |
+| model error at code 8 (%) | -0.0163 | -0.0732 | -0.0156 |
+| model error at code 15 (%) | -0.0425 | -0.0513 | -0.0285 |
 
 The pairs hold less capacitance averaged over the swing than at the bias point,
-so the oscillation runs above the AC resonance, and the Groszkowski term is a
-tenth of that or less. On the plain MOS card that the wake transients use, the
-core loses about 12 fF instead of 30 fF. The model then stands above the first
-window of the whole macro by 0.32 % at tt, 0.27 % at slow and 0.40 % at fast,
-against the 0.2 % that the count budget allows. The count row holds at every
-corner, with no count to spare at fast. In scratch runs at tt on the plain card,
-the tank alone oscillated 0.15 % below the model and the macro's first window a
-further 0.17 % below the tank alone. Loading the buffer with div_cml or holding
-vctrl with tune_hold moved the model by less than 0.05 %, so the macro's share
-of the gap is not explained yet.
+so the oscillation runs above the AC resonance by 1.2 to 2.6 %. The Groszkowski
+term lowers it again by 0.06 to 0.41 %, and it grows quickly with the swing once
+the pairs reach triode, so it is largest at code 0 and at the fast corner. The
+model lies within 0.08 % of the free-running transients at every code and
+corner.
+
+On the plain MOS card of the wake transients the model is held to the whole
+macro's first window. The whole bench prints the model's unrounded count and
+the count's bias, the counter's reading less the model's frequency times 40 ns.
+The model stands 0.13 to 0.17 % above the first window's own frequency (0.27 to
+0.36 count), inside the 0.2 % of DR-3, and the counter's quantization of the
+window adds the rest of the bias, which is 0.10, -0.52 and -0.80 count at tt,
+slow and fast. The count row holds with errors of 0, 1 and 1.
 
 ### 5.5 Phase noise
 
 Phase noise is a Leeson estimate (python/impetus_lo/model/phase_noise.py) from
 the tank's loaded Q, the swing and the noise densities that .noise gives at the
-bias point, with the FM paths of the tune node and of the varactor's gate bias.
-ngspice has no periodic noise analysis, so it is an estimate. It takes the pairs
-as noisy over the whole period and counts their output conductance as tank loss,
-so its loaded Q (about 5) is lower than the model's (about 8, core left out),
-and both choices overstate the noise. The estimate at 1 MHz from 5.5 GHz and its
-sources are listed below.
+bias point, with three FM paths: the tune node, the varactor's gate bias and the
+tail current. ngspice has no periodic noise analysis, so it is an estimate. It
+takes the pairs as noisy over the whole period and counts their output
+conductance as tank loss, so its loaded Q (about 5) is lower than the model's
+(about 8, core left out), and both choices overstate the noise.
+
+The core is current-limited, so the tail current's noise at 1 MHz moves the
+swing, and the swing moves the frequency through the pairs' capacitance and the
+Groszkowski shift (DR-32). The tail current's density comes from .noise, flicker
+included, with every source from the bench's iref on. Both slopes are taken
+between the tank's steady states at two tail currents, from driven runs of the
+model's tank (doc/notes/phase-noise-estimate.md). This path dominates the
+estimate, and the phase_noise row is missed at every corner. The tail copies the
+noise of iref's chain and of its reference 60 times, and the fix is still open
+(doc/notes/tail-noise-fm.md, signoff/pending). The estimate at 1 MHz from
+5.5 GHz and its sources are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| code | 5 | 4 | 6 |
-| vtune (V) | 0.6383 | 0.6 | 0.6535 |
-| loaded Q | 5.223 | 5.237 | 5.105 |
-| swing (mV) | 724.4 | 699.3 | 760.5 |
-| Kvco (MHz/V) | 448.39 | 484.5 | 419.94 |
-| tank loss (%) | 10.06 | 6.73 | 10.62 |
-| pairs (%) | 46.09 | 31.99 | 49.96 |
-| tail (%) | 15.22 | 10.45 | 16.95 |
-| tune node (%) | 4.62 | 29.99 | 1.49 |
-| varactor gate bias (%) | 24.01 | 20.82 | 20.98 |
-| phase noise (dBc/Hz) | -108.04 | -107.1 | -107.83 |
+| code | 4 | 3 | 5 |
+| vtune (V) | 0.6067 | 0.5473 | 0.6186 |
+| loaded Q | 5.226 | 5.297 | 5.126 |
+| swing (mV) | 724.2 | 706 | 762.2 |
+| Kvco (MHz/V) | 445.88 | 481.88 | 409.77 |
+| tank loss (%) | 1.95 | 2.8 | 1.47 |
+| pairs (%) | 8.95 | 13.46 | 6.95 |
+| tail (%) | 2.95 | 4.4 | 2.36 |
+| tune node (%) | 0.79 | 21.4 | 0.18 |
+| varactor gate bias (%) | 4.53 | 8.53 | 2.76 |
+| tail current at 1 MHz (pA/rtHz) | 299.15 | 281.606 | 303.374 |
+| swing per tail current (V/A) | 159.34 | 195.68 | 148 |
+| frequency per swing (MHz/V) | -239.99 | -121.72 | -317.68 |
+| tail FM term alone (dBc/Hz) | -101.84 | -106.48 | -99.93 |
+| tail FM (%) | 80.82 | 49.41 | 86.27 |
+| phase noise (dBc/Hz) | -100.92 | -103.42 | -99.28 |
 
 ### 5.6 Calibration and logic
 
 The full calibration on transistors at tt (calibration bench, lo_cal as RTL in
-d_cosim, the code lines driven by kit cells) tries codes 8, 12, 10 and 9 and
-ends on code 9. done rises 1.454 us after en, and the final frequency of 5.276
-GHz lies 0.31 band steps from 5.3 GHz.
+d_cosim, the code lines driven by kit cells) tries codes 12, 10 and 9 from code 8
+and rejects each, so it ends on code 8. done rises 1.454 us after en, and the
+final frequency of 5.285 GHz lies 0.16 band steps from 5.3 GHz. After done the
+analog blocks and the code drivers draw 8.93 mA, against 8.96 mA while
+counting, because tune_hold's divider is off once vtune is handed over. The
+bench runs trap at 4 ps with KLU, which gave the same code sequence and done time
+as 2.8 ps (doc/notes/calibration-step.md).
 
 The search bench runs the RTL in Icarus against a divided clock that follows the
 model's frequency at the code that the RTL drives, with en at 20 phases across
 the ref_clk period. Its worst enable-to-done time is 1.463 us at every corner,
-and its residual is 0.20, 0.07 and 0.50 band steps at tt, slow and fast.
+and its residual is 0.38, 0.22 and 0.57 band steps at tt, slow and fast.
 
 The logic testbench (tests/logic/) searches the model's tables at the three
 corners (tests/cases/model_table_*.txt, written by python/logic_tables.py) and
@@ -285,16 +323,20 @@ twelve made-up tables with steps of 60 to 170 MHz and targets on band edges,
 each at 10 phases of en. It also covers no divided clock, short low pulses on
 en, a divided clock starting 50 ns and 200 ns after en, a sweep of en across the
 ref_clk period, the order of bank changes and each window's count against an
-edge count of its own. No case fails, and the reset test finds no unknown output
-after reset.
+edge count of its own. Three cases watch every register of both domains for
+3 us after done, one of them with the divided clock raised to 800 MHz as when
+vtune moves the VCO up, and count the windows of the whole search. No register
+toggles and four windows open. No case fails, and the reset test finds no
+unknown output after reset.
 
 lo_cal passes the kit's OpenROAD flow (flow/run_flow.sh) with no routing
 violation. Timed one corner at a time with a 5 % derate, the worst setup slack
-is 0.140 ns (slow Liberty, 1.08 V) and the worst hold slack 0.122 ns (fast
-Liberty) with the divided clock at 750 MHz and ref_clk at 50 MHz. The count is
-formed without an adder, because the upper bits are snapshot with their pending
-toggle applied. With the adder the stock mapping had missed setup at the slow
-corner by 33 to 79 ps (scratch flow runs).
+is 0.116 ns (slow Liberty, 1.08 V) and the worst hold slack 0.117 ns
+(fast Liberty) with the divided clock at 750 MHz and ref_clk at 50 MHz. The
+750 MHz holds every window, because code 1, the highest code that any window
+counts at, oscillates at 5.94 GHz at most (code1_ceiling, fast corner), and
+nothing counts after done. The count is formed without an adder, because the
+upper bits are snapshot with their pending toggle applied.
 
 ## 6 Typical curves
 
@@ -336,7 +378,7 @@ row on a bench that holds the cell alone. The sizes are listed below.
 | Cell | Size (um) | Row on its own bench |
 |---|---|---|
 | vco_core | 49 x 71 | core_capacitance at most 400 fF (bench core_alone) |
-| cap_bank | 90 x 52 | lsb_step 23 to 35 fF (bench bank_alone) |
+| cap_bank | 92 x 52 | lsb_step 23 to 35 fF (bench bank_alone) |
 | varactor | 89 x 190 | varactor_range at least 54 fF (bench varactor_alone) |
 
 The plots below are drawn by layout/plot.py from the GDS that `make layout`
@@ -348,7 +390,7 @@ writes.
 
 ## 8 Design review in brief
 
-The plan and the first transistor cut were reviewed for faults. The full record,
+The plan, the first transistor cut and the built macro were reviewed for faults. The full record,
 with each failing case and its fix, is doc/design_review.rst. Its findings and
 the rows or benches that cover them are summarised below.
 
@@ -381,22 +423,35 @@ the rows or benches that cover them are summarised below.
 | DR-25 | benches fed from made-up stages | real previous stage, edges counted | divider_ratio, chain_ratio |
 | DR-26 | RF devices without the RF card | rfmode = 1 | vco, tuning, noise benches |
 | DR-27 | transients above the AC resonance | swing-averaged capacitance term in the model | model_agreement, count |
+| DR-28 | divided-clock counter toggling after done | no window after the fourth, divided-clock registers held after done | logic_bench (toggles after done), current after done |
+| DR-29 | Groszkowski term 3 to 7 times too small, one swing for every code | harmonics over the in-phase fundamental, each code at its own swing | model_agreement, count (bias printed) |
+| DR-30 | whole bench's first window off by one period at fast | window taken from lo_cal's first code change | whole (window drift) |
+| DR-31 | ceiling and divider top judged on the AC resonance | bank trim 140 fF a side, rows on the oscillation | code1_ceiling, top_frequency, prescaler_high, chain_ratio |
+| DR-32 | tail noise at the offset left out of the estimate | tail FM term; circuit not mended yet | phase_noise (pending) |
+| DR-33 | block benches on an ideal bias current | tail_bias from the bench's iref | buffer_swing, prescaler rows |
+| DR-34 | crossings record never committed | doc/crossings.md from make crossings | doc/crossings.md, pending crossings |
 
-## 9 Rows out of reach
+## 9 Rows out of reach and open rows
 
 Two project rows are missed after three recorded attempts each. Both hold
 budgets of the plan that the specification's own rows do not need, because the
-start-up and the first count that they serve are met at every corner. Their
-attempts are recorded in the notes named below, and both stay in signoff/pending
-with their best figures. Their figures in the run of section 5 are listed below.
+start-up and the first count that they serve are met at every corner. Each
+attempt is recorded in doc/out_of_reach/ (the change, its figure and its run),
+and the third record of each row gives the analysis that shows why this design
+cannot meet it. Both rows stay in signoff/pending with their best figures, which
+are listed below from the run of section 5.
 
 | Row | Limit | tt | slow | fast | Why it is out of reach |
 |---|---|---|---|---|---|
-| tail_on | 3 ns max | 8.14 ns | 19.0 ns | 8.28 ns | The tail's reference sits under a replica of the pair and waits for the tank common mode, which settles through the PMOS shift divider. A 300 uA diode on its own gate node reached 4.5 ns but gave a tail current spread of 2.4 to 4.3 mA (doc/notes/dr-8-tail-timing.md). Start-up stays within its 20 ns at every corner. |
-| hold_settle | 10 ns max | 53.0 ns | 53.0 ns | 53.0 ns | The varactor's gate bias falls from vdd to vdd/3 after en with a time constant near 25 ns and couples through the gate-to-well capacitance into vctrl. A stiffer divider and a bypassed filter left vctrl 17 mV off at 57 ns (doc/notes/tune_hold-settling.md). The first window opens about 73 ns after en, and the whole bench's window drift (the count difference between its two halves) is 0.03 counts or less at tt and slow and 0.52 counts at fast. |
+| tail_on | 3 ns max | 8.14 ns | 19.0 ns | 8.28 ns | The tail's reference sits under a replica of the pair and waits for the tank common mode, which settles through the PMOS shift divider. A 300 uA diode on its own gate node reached 4.5 ns but gave a tail current spread of 2.4 to 4.3 mA (doc/out_of_reach/tail_on_3.md). Start-up stays within its 20 ns at every corner. |
+| hold_settle | 10 ns max | 53.0 ns | 53.0 ns | 53.0 ns | The varactor's gate bias falls from vdd to vdd/3 after en with a time constant near 25 ns and couples through the gate-to-well capacitance into vctrl. Even an ideal 100 ohm source would need 23 ns (doc/out_of_reach/hold_settle_3.md). The count row, whose first window is counted while vctrl settles, is met at every corner, and the first window's two halves differ by 0.03 count or less. |
+
+The phase_noise row is missed at every corner since the estimate carries the
+tail FM path (section 5.5). It is an open row in signoff/pending, not a row out
+of reach: one attempt, in scratch decks of tail_bias, is recorded in
+doc/notes/tail-noise-fm.md.
 
 The stretch goals are missed where the table in section 5.2 says so.
 startup_stretch (10 ns) is met at tt and fast and missed at slow, where the
-start-up is 15.9 ns. phase_noise_stretch (-110 dBc/Hz) is missed at every corner
-by 2 to 3 dB. The pairs, the tail and the varactor's gate bias carry most of the
-noise there.
+start-up is 16.0 ns. phase_noise_stretch (-110 dBc/Hz) is missed at every
+corner with the phase_noise row.

@@ -4,7 +4,10 @@
 
 The prescaler, divider and chain testbenches take their top frequency from one
 parameter, ftop, which is the model's highest large-signal frequency plus 3 %.
-It stands at 6.6 GHz until the retrimmed bank's figure is known. The divider
+It stands at 6.6 GHz. With the retrimmed bank the model's code 0 at
+vtune = vdd - 0.2 V oscillates at 6.239 GHz at the fast corner, and 6.6 GHz
+lies 5.8 % above it. The row top_frequency holds that figure to 6.4 GHz, 3 %
+under ftop. The divider
 testbench feeds cml2cmos and the TSPC stages from div_cml, so they run at
 ftop / 2. The prescaler's figure at the top is ratio_top (formerly ratio_6g3).
 A run at another frequency sets the parameter, for example `--at ftop=6.7e9`.

@@ -47,9 +47,15 @@ model's tank (python/impetus_lo/model/frequency.py) at the bench's code and
 tuning voltage, at 4 % below and above the bench's swing. The net in-phase
 conductance G is found at both amplitudes with the tail as biased and with
 10 uA more into the tail's reference, which raises the tail by about 115 uA
-in an operating point. The describing-function swing then moves by
-dV/dI = -(dG/dI)/(dG/dV), and df/dV is the slope of the model frequency
-between the two amplitudes. No figure is taken from an oscillating run.
+in an operating point. At each tail current the describing-function swing is
+where G crosses zero, and the model frequency is taken there, both by linear
+interpolation between the two amplitudes. dV/dI is the move of the swing per
+ampere of tail current, and df/dV the move of the frequency per volt of that
+swing, both between the two steady states. A noise current at 1 MHz moves the
+oscillator slowly from one such state to the next. The slope of the frequency
+at a fixed tail current would describe a tank driven past its own swing, whose
+core clips harder, and it is not used. No figure is taken from an oscillating
+run.
 
 The tail factor holds for hard switching. The square wave's fundamental and
 third harmonic fold the tail noise at 2 f0 onto correlated sidebands, whose
@@ -58,11 +64,10 @@ complementary core carry the tail current, which doubles the amplitude.
 
 ## 2 Results
 
-The figures below come from the scratch runs `signoff sim
-signoff/impetus_lo.toml noise --corner tt --out build/scratch/noise/noise_tt`
-(and slow, fast). vco_core, cap_bank and varactor were simulated from
-build/pex, with the cap_bank.spice written at 13:26:59 UTC on 2026-12-21, the
-other blocks from their schematics. The tail FM figures are listed first.
+The figures below come from the noise bench in the clean-clone run of .ci/run
+on commit 61aef52. vco_core, cap_bank and varactor were simulated from their
+extracted netlists, with the bank's fixed trim of 140 fF a side, and the other
+blocks from their schematics. The tail FM figures are listed first.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -71,10 +76,10 @@ other blocks from their schematics. The tail FM figures are listed first.
 | noise at the tail gate (nV/rtHz) | 7.47 | 6.44 | 7.92 |
 | tail's own drain noise (pA/rtHz) | 45.1 | 42.6 | 47.2 |
 | tail current density (pA/rtHz) | 299.2 | 281.6 | 303.4 |
-| describing-function swing (mV) | 710.3 | 691.8 | 752.9 |
-| dV/dI (V/A) | 159.5 | 196.5 | 148.2 |
-| df/dV (MHz/V) | -221.9 | -118.6 | -346.1 |
-| tail FM alone (dBc/Hz) | -102.51 | -106.67 | -99.17 |
+| describing-function swing (mV) | 710.2 | 691.4 | 752.8 |
+| dV/dI (V/A) | 159.3 | 195.7 | 148.0 |
+| df/dV (MHz/V) | -240.0 | -121.7 | -317.7 |
+| tail FM alone (dBc/Hz) | -101.84 | -106.48 | -99.93 |
 
 The whole estimate at each corner is listed below.
 
@@ -91,25 +96,25 @@ The whole estimate at each corner is listed below.
 | gate common mode (nV/rtHz) | 6.09 | 5.84 | 6.25 |
 | Kvco (MHz/V) | 446 | 482 | 410 |
 | Kgate (MHz/V) | -445 | -477 | -409 |
-| tank share (%) | 2.2 | 2.9 | 1.3 |
-| pairs share (%) | 10.1 | 13.7 | 6.0 |
-| tail share (%) | 3.3 | 4.5 | 2.0 |
-| tune share (%) | 0.9 | 21.9 | 0.2 |
-| gate share (%) | 5.1 | 8.7 | 2.4 |
-| tail FM share (%) | 78.3 | 48.3 | 88.2 |
-| phase noise (dBc/Hz) | -101.45 | -103.51 | -98.62 |
+| tank share (%) | 2.0 | 2.8 | 1.5 |
+| pairs share (%) | 9.0 | 13.5 | 7.0 |
+| tail share (%) | 3.0 | 4.4 | 2.4 |
+| tune share (%) | 0.8 | 21.4 | 0.2 |
+| gate share (%) | 4.5 | 8.5 | 2.8 |
+| tail FM share (%) | 80.8 | 49.4 | 86.3 |
+| phase noise (dBc/Hz) | -100.92 | -103.42 | -99.28 |
 
-The row fails at every corner. Without the tail FM term the same runs give
--108.1, -106.4 and -107.9 dBc/Hz, so the tail current must fall to about
+The row fails at every corner. Without the tail FM term the same figures give
+about -108.1, -106.4 and -107.9 dBc/Hz, so the tail current must fall to about
 197, 249 and 133 pA/rtHz at tt, slow and fast for the row to hold.
 doc/notes/tail-noise-fm.md gives the sources and the mends tried.
 
-Runs of the same bench before the term was added, with the cap_bank.spice of
-13:04:57 UTC, gave -108.04, -107.10 and -107.83 dBc/Hz at tt, slow and fast
-(build/scratch/noise/base_tt and so on). The bank's new fixed trim moved
-the codes down by one. At the slow corner it also lowered vtune to 0.547 V,
-where tune_hold's gate conducts less, and the other terms rose by 0.7 dB
-there. At tt and fast they moved by less than 0.1 dB.
+A first version of the term took df/dV at a fixed tail current, between the two
+drive amplitudes. In scratch runs it gave -101.45, -103.51 and -98.62 dBc/Hz,
+within 0.7 dB of the steady-state slopes above, so the choice of slope does not
+decide the row. Runs of the bench before the term was added, with the bank's
+former trim, gave -108.04, -107.10 and -107.83 dBc/Hz at tt, slow and fast
+(scratch runs).
 
 ## 3 Limits
 
@@ -167,6 +172,7 @@ and slow, so the fault is caught at both. The fast corner was not run.
 With the tail FM term, the noise bench on a patched copy (cap_bank.spice of
 13:26:59 UTC) gave a loaded Q of 2.72, a swing of 261 mV and -95.97 dBc/Hz at
 tt (tail FM -98.27 dBc/Hz, dV/dI 188 V/A, df/dV +306 MHz/V) and a loaded Q
-of 2.69, a swing of 299 mV and -96.97 dBc/Hz at fast, so the fault is still
-caught. The clean tree fails the row too (section 2), so the fault is caught
-for now whether or not the estimate sees the lower Q.
+of 2.69, a swing of 299 mV and -96.97 dBc/Hz at fast. The clean tree fails
+the row too (section 2), so the faults check cannot count this as a catch: an
+item must go from pass to fail. The fault stands in signoff/pending until the
+row is met on the clean tree.

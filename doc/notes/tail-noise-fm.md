@@ -3,11 +3,10 @@
 ## 1 Result
 
 With the tail FM term in the noise bench (doc/notes/phase-noise-estimate.md),
-the phase_noise row fails at every corner: -101.45, -103.51 and
--98.62 dBc/Hz at tt, slow and fast against -104 dBc/Hz (scratch runs
-`signoff sim signoff/impetus_lo.toml noise --corner C --out
-build/scratch/noise/noise_C`). The term alone is -102.51, -106.67 and
--99.17 dBc/Hz. For the row to hold with the other terms as they are, the
+the phase_noise row fails at every corner: -100.92, -103.42 and
+-99.28 dBc/Hz at tt, slow and fast against -104 dBc/Hz (noise bench in the
+clean-clone run of .ci/run on commit 61aef52). The term alone is -101.84,
+-106.48 and -99.93 dBc/Hz. For the row to hold with the other terms as they are, the
 tail current density at 1 MHz must fall from 299, 282 and 303 pA/rtHz to
 about 197, 249 and 133 pA/rtHz. The circuit is not mended yet.
 
@@ -18,7 +17,7 @@ and tail_bias makes that reference from the 50 uA iref through two more
 mirrors (2 to 1 into the PMOS diode M6, 2.5 to 1 into M8). Every source
 upstream reaches the tail 60 times as strong as in iref, and flicker noise
 is still large at 1 MHz. The frequency then moves by dV/dI times df/dV, about
--3.5e10 Hz/A at tt and -5.1e10 Hz/A at fast, where half of df/dV is the
+-3.8e10 Hz/A at tt and -4.7e10 Hz/A at fast, where about half of df/dV is the
 model's Groszkowski shift.
 
 The sources are listed below as tail current at 1 MHz, from a scratch deck
