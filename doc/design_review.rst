@@ -331,7 +331,9 @@ doc/datasheet.md names, unless a row names another run.
      - logic_bench (three cases count the toggles of every register for 3 us
        after done, none allowed: 0 in the sign-off run); the calibration bench
        prints the analog current after done (8.93 mA at tt against 8.96 mA
-       while counting), and make after-done gives lo_cal's own on kit cells
+       while counting), and make after-done gives lo_cal's own on kit cells,
+       0.714 mA against 0.787 mA while counting (the divided clock on the
+       clock pins, no register toggling; a clock gate at done is not built)
    * - DR-29
      - The Groszkowski term divided the core current's harmonics by its whole
        fundamental, whose capacitive part is 1.5 to 2.4 times its in-phase

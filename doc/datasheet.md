@@ -308,7 +308,12 @@ d_cosim, the code lines driven by kit cells) tries codes 12, 10 and 9 from code 
 and rejects each, so it ends on code 8. done rises 1.454 us after en, and the
 final frequency of 5.285 GHz lies 0.16 band steps from 5.3 GHz. After done the
 analog blocks and the code drivers draw 8.93 mA, against 8.96 mA while
-counting, because tune_hold's divider is off once vtune is handed over. The
+counting, because tune_hold's divider is off once vtune is handed over. lo_cal
+itself, as kit cells, draws 0.714 mA after done against 0.787 mA while counting
+(`make after-done`, scratch run at tt on commit d5e958b, and the current bench).
+No register toggles after done, so what remains is the divided clock on the
+clock pins of its domain, about 16 fJ a flop and cycle at 661 MHz. Gating that
+clock at done would save it, and is not built. The
 bench runs trap at 4 ps with KLU, which gave the same code sequence and done time
 as 2.8 ps (doc/notes/calibration-step.md).
 

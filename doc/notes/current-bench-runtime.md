@@ -48,16 +48,13 @@ runs at a load of 10 to 40 on 8 cores.
 
 The figure moves by 0.13 %.
 
-## 6 Logic run through done
+## 6 Logic run settings
 
-The current after done needs lo_cal as kit cells through a whole search, about
-1.5 us, against the 120 ns that the counting average used. One run now gives
-both averages, the counting one over 70 to 120 ns and the one after done over
-100 ns from 10 ns after done. It takes KLU and a 50 ps maximum step, which give
-the counting figure of the default solver at 10 ps, as the comparison below
-shows. It was made with the kit-cell deck of benches/current.py cut to 120 ns,
-at tt and 27 C with the divided clock at 666 MHz (scratch decks, machine shared
-as above).
+The counting run of lo_cal as kit cells (120 ns) takes KLU and a 50 ps maximum
+step, which give the counting figure of the default solver at 10 ps, as the
+comparison below shows. It was made with the kit-cell deck of
+benches/current.py at tt and 27 C with the divided clock at 666 MHz (scratch
+decks, machine shared as above).
 
 | Settings | logic_ma | Transient timepoints | Wall time |
 |---|---|---|---|
@@ -67,6 +64,24 @@ as above).
 
 A longer step saves little, because the step is set by the logic's switching
 at every divided-clock edge rather than by the limit. A Newton iteration of the
-197 kit cells takes about 41 ms, so the whole search is estimated at about 2
-hours of CPU time from the 120 ns runs, well beyond the 60 minutes that the
-bench is given.
+197 kit cells takes about 41 ms, so a whole search at the real reference is
+estimated at about 2 hours of CPU time from the 120 ns runs, well beyond the
+60 minutes that the bench is given.
+
+## 7 Current after done
+
+A kit-cell run through a whole search at the real reference was estimated at
+about two hours of CPU time, too long even outside the session that built it, so
+the current after done is taken differently. benches/after_done.py, a bench
+that no row uses and CI leaves out (`make after-done`), runs lo_cal as kit cells
+with ref_clk at 500 MHz until 200 ns, so that the search ends after about
+160 ns on a code of its own, and at 50 MHz after that. The divided clock runs at
+the analog run's frequency throughout. After done no register toggles whatever
+the code, and the supply current is averaged over 220 to 320 ns at a 200 ps
+maximum step, which read the counting current 0.9 % high in the comparison of
+section 6.
+
+At tt (scratch run on commit d5e958b, 42 minutes) lo_cal draws 0.714 mA after
+done at 661 MHz, against 0.787 mA while counting. The rest is the divided clock
+on the clock pins of its domain. The current bench itself prints the active
+current only, as before.
