@@ -175,7 +175,12 @@ ended.
 | chain | 10 | 1.7 (tt, sample 6) | 39.5 to 46.8 |
 | varactor_cv, hold, prescaler, bias_loops, bias_timing, buffer, logic, vco | 1 to 3 each | 0.9 or less | 34.5 to 48.6 |
 
-The faults check followed the benches and took 5.4 minutes, and the drawn
+The clean-clone run of the next commit, d5e958b, which changes the logic
+bench's tables, the after-done bench that CI leaves out and documents only,
+exited 0 in 57.9 minutes (3475 s) with nothing else on the machine, and gave the
+same verdicts: the calibration took 48.5 minutes, the whole bench's four runs
+ended at 52.2 minutes and the faults check took 4.3 minutes. In the run of
+61aef52, the faults check followed the benches and took 5.4 minutes, and the drawn
 cells' configurations ran beside the macro's in under a minute each. Against
 the run of commit 3bdb5b3 (67.8 minutes), the calibration transient runs trap at
 4 ps with KLU (a quarter less CPU time, doc/notes/calibration-step.md), the

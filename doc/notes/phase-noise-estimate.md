@@ -118,6 +118,14 @@ former trim, gave -108.04, -107.10 and -107.83 dBc/Hz at tt, slow and fast
 
 ## 3 Limits
 
+- Two clean-clone runs of the same noise bench (commits 61aef52 and d5e958b,
+  which differ only outside it) gave -100.92 and -101.19 dBc/Hz at tt,
+  -103.42 and -103.56 at slow and -99.28 and -99.36 at fast. The swing of
+  the kick run differed in its fifth digit (0.731698 against 0.731713 V at
+  fast), and df/dV, taken between trials 8 % of the swing apart, moved by up
+  to 3 % with it. The cause was not found. The row misses by more than 0.6 dB
+  either way.
+
 - The pairs are taken at their balanced bias point for the whole period. A
   switching pair injects noise only near the zero crossings, so the pairs'
   term is too high.
