@@ -8,15 +8,27 @@ export PDK      := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-CELLS := vco_core tail_bias cap_bank varactor tune_hold \
+CELLS := vco_core tail_bias tail_filter cap_bank varactor tune_hold \
          lo_buffer div_cml cml2cmos div_tspc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout logic-test flow test signoff calibration crossings \
-        after-done plots tables clean
+        after-done plots tables clean python-packages
 
 all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Python packages of the benches, model, tests and plots
+# ------------------------------------------------------------------------------
+
+PIP_PACKAGES := numpy matplotlib pytest
+
+python-packages: build/python-packages.stamp
+
+build/python-packages.stamp:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_PACKAGES)
+	@mkdir -p build && touch $@
 
 # ------------------------------------------------------------------------------
 # Schematic netlists
@@ -60,11 +72,19 @@ build/pex/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.py
 
 RTL := rtl/lo_cal.sv
 
+# lo_cal instantiates the kit's clock gate. The kit's models are read as
+# libraries, so that only the cells in use are elaborated. Icarus says sorry
+# to every ifnone path of the other cells, which is left out of the log.
+KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+KIT_MODELS  := -l $(KIT_VERILOG)/sg13g2_udp.v -l $(KIT_VERILOG)/sg13g2_stdcell.v
+KIT_SORRY   := sorry: ifnone with an edge-sensitive path is not supported
+
 rtl: build/rtl/lo_cal.vvp build/logic/lo_cal_cells.spice
 
 build/rtl/lo_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $< $(KIT_MODELS) 2> $@.err; status=$$?; \
+	  grep -vF '$(KIT_SORRY)' $@.err >&2; rm -f $@.err; exit $$status
 
 build/logic/lo_cal_cells.v: $(RTL) flow/synth.ys
 	@mkdir -p build/logic
@@ -90,7 +110,7 @@ flow:
 # whole once its run ends, and any run that fails fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists rtl layout
+test: python-packages netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
@@ -109,7 +129,7 @@ test: netlists rtl layout
 # Main job: calibration at the typical corner
 # ------------------------------------------------------------------------------
 
-calibration: netlists rtl layout
+calibration: python-packages netlists rtl layout
 	signoff sim signoff/impetus_lo.toml calibration --corner tt \
 	  --out build/signoff/calibration_tt
 	$(PYTHON) python/plot_calibration.py build/signoff/calibration_tt \

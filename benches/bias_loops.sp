@@ -11,6 +11,7 @@ ven    en_s 0 {vdd}
 ren    en_s en 100
 iref   0 iref 50u
 xbias  iref en enb nbias ib_buf ib_div ib_c2c vdd 0 tail_bias
+xfilt  nbias filtered iref en enb 0 vdd 0 tail_filter
 
 xind   tank_p tank_n ind_tank
 xcore  tank_p tank_n nbias ngate iref gbias gset en vdd 0 vco_core
@@ -24,17 +25,23 @@ rc2c   ib_c2c 0 20k
 vtune  vt 0 {vdd/2}
 rtune  vt vctrl 1k
 
+* For the step of the reference diode only: a damper that keeps the tank from
+* starting (open in the AC runs) and a 10 uA step into nbias.
+rdamp  tank_p tank_n 1e12
+istep  0 nbias dc 0 pulse(0 10u 5n 10p 10p 100n 200n)
+
 * ------------------------------------------------------------------------------
 * Loop breaks
 * ------------------------------------------------------------------------------
-* Each loop is opened where it leaves the cell, gbias to gset (tank common
-* mode) and nbias to ngate (tail reference under the replica pair). A voltage
-* and a current source at each break give the loop gain by the general
-* feedback theorem in two AC runs.
+* Each loop is opened where it leaves a cell, gbias to gset (tank common
+* mode) and the filter's output to the tail gate ngate (tail current, tank
+* common mode, replica pair and the reference diode, through the filter). A
+* voltage and a current source at each break give the loop gain by the
+* general feedback theorem in two AC runs.
 vcm    gbias gset  dc 0 ac 0
 icm    0     gbias dc 0 ac 0
-vtl    nbias ngate dc 0 ac 0
-itl    0     nbias dc 0 ac 0
+vtl    filtered ngate dc 0 ac 0
+itl    0     filtered dc 0 ac 0
 
 .control
 altermod xvar.xc3:dsubw tlevc=1
@@ -62,24 +69,42 @@ echo "cm_unity_mhz = $&cm_unity_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 alter icm acmag=0
 
-* tail reference loop
+* tail loop through the filter
 alter vtl acmag=1
 ac dec 20 1e3 20e9
-let tv = -v(nbias)/v(ngate)
+let tv = -v(filtered)/v(ngate)
 alter vtl acmag=0
 alter itl acmag=1
 ac dec 20 1e3 20e9
 let ti = (1 - i(vtl))/i(vtl)
 let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let gain_db = db(loop)
-let phase = 180/pi*cph(loop)
-meas ac tail_gain_db find gain_db at=1e3
-meas ac tail_unity_hz when gain_db=0 fall=1
-meas ac tail_phase find phase at=tail_unity_hz
-let tail_pm_deg = 180 + tail_phase
-echo "tail_gain_db = $&tail_gain_db"
-let tail_unity_mhz = tail_unity_hz/1e6
-echo "tail_unity_mhz = $&tail_unity_mhz"
-echo "tail_pm_deg = $&tail_pm_deg"
+meas ac filter_gain_db find gain_db at=1e3
+meas ac filter_peak_db max gain_db
+echo "filter_gain_db = $&filter_gain_db"
+echo "filter_peak_db = $&filter_peak_db"
+alter itl acmag=0
+
+* reference diode: XM10's gate and the replica's drain meet on nbias inside
+* vco_core, so its loop cannot be opened from outside. Its phase margin is
+* taken from the overshoot of nbias after a current step, as for two poles
+* (zeta from the overshoot). Without overshoot zeta is 1 or more and the
+* margin at least 76.3 degrees, which is printed.
+alter rdamp 10
+tran 2p 40n 0 2p
+meas tran nbias_before avg v(nbias) from=3n to=5n
+meas tran nbias_after avg v(nbias) from=30n to=40n
+meas tran nbias_peak max v(nbias) from=5n to=30n
+let rise = nbias_after - nbias_before
+let over = (nbias_peak - nbias_after)/rise
+let clipped = over*(over gt 1e-4) + 1e-4*(over le 1e-4)
+let zeta = -ln(clipped)/sqrt(pi^2 + ln(clipped)^2)
+let zeta = zeta*(over gt 1e-4) + (over le 1e-4)
+let diode_pm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+let diode_overshoot_pct = (nbias_peak - nbias_after)/rise*100
+let diode_step_mv = rise*1000
+echo "diode_step_mv = $&diode_step_mv"
+echo "diode_overshoot_pct = $&diode_overshoot_pct"
+echo "diode_pm_deg = $&diode_pm_deg"
 .endc
 .end

@@ -15,6 +15,8 @@ from impetus_lo import spice  # noqa: E402
 RTL = os.path.join(ROOT, "rtl", "lo_cal.sv")
 VCO = os.path.join(ROOT, "benches", "vco_table.sv")
 TESTS = os.path.join(ROOT, "tests", "logic")
+KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                           "libs.ref", "sg13g2_stdcell", "verilog")
 
 TIMEOUT = 900
 
@@ -28,6 +30,15 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Icarus
 # ------------------------------------------------------------------------------
+
+def kit_models():
+    """The kit's cell models as Icarus libraries, for the clock gate."""
+    paths = [os.path.join(KIT_VERILOG, name) for name in ("sg13g2_udp.v", "sg13g2_stdcell.v")]
+    missing = [path for path in paths if not os.path.isfile(path)]
+    if missing:
+        raise BenchError("missing kit models %s" % " ".join(missing))
+    return [word for path in paths for word in ("-l", path)]
+
 
 def simulate(name, sources, folder, plusargs=()):
     """Compile and run one top in folder, return its output lines."""
@@ -72,13 +83,15 @@ def summary(lines, name, figure):
 def main():
     folder = spice.work_dir()
 
-    bench = simulate("tb_lo_cal", [RTL, VCO, os.path.join(TESTS, "tb_lo_cal.sv")],
+    bench = simulate("tb_lo_cal",
+                     [RTL, VCO, os.path.join(TESTS, "tb_lo_cal.sv")] + kit_models(),
                      folder, ["+root=" + ROOT])
     failures, failed = summary(bench, "tb_lo_cal", "failures")
     if failures != failed:
         raise BenchError("tb_lo_cal counts %g failures for %d FAIL lines" % (failures, failed))
 
-    reset = simulate("tb_reset", [RTL, os.path.join(TESTS, "tb_reset.sv")], folder)
+    reset = simulate("tb_reset", [RTL, os.path.join(TESTS, "tb_reset.sv")] + kit_models(),
+                     folder)
     unknowns, _ = summary(reset, "tb_reset", "reset_unknowns")
 
     for line in bench + reset:

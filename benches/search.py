@@ -12,9 +12,15 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from impetus_lo import measure, spice  # noqa: E402
 
+KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                           "libs.ref", "sg13g2_stdcell", "verilog")
+
+# lo_cal's clock gate is the kit's cell, whose models are read as libraries
 SOURCES = [os.path.join(ROOT, "rtl", "lo_cal.sv"),
            os.path.join(ROOT, "benches", "vco_table.sv"),
-           os.path.join(ROOT, "benches", "search_tb.sv")]
+           os.path.join(ROOT, "benches", "search_tb.sv"),
+           "-l", os.path.join(KIT_VERILOG, "sg13g2_udp.v"),
+           "-l", os.path.join(KIT_VERILOG, "sg13g2_stdcell.v")]
 
 TARGET_HZ = 5.3e9
 CODES = 16

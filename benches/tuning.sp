@@ -11,6 +11,7 @@ ven   en_s 0 {vdd}
 ren   en_s en 100
 iref  0 iref 50u
 xbias iref en enb nbias ib_buf ib_div ib_c2c vdd 0 tail_bias
+xfilt nbias ngate iref en enb 0 vdd 0 tail_filter
 
 * CML blocks stand in as their bias diodes
 rbuf  ib_buf 0 10k
@@ -21,7 +22,7 @@ rc2c  ib_c2c 0 20k
 * Tank
 * ------------------------------------------------------------------------------
 xind  tank_p tank_n ind_tank
-xcore tank_p tank_n nbias nbias iref cmb cmb en vdd 0 vco_core
+xcore tank_p tank_n nbias ngate iref cmb cmb en vdd 0 vco_core
 xbank tank_p tank_n b0 b1 b2 b3 b0n b1n b2n b3n 0 cap_bank
 xvar  tank_p tank_n vctrl 0 en vdd 0 varactor
 xbuf  tank_p tank_n lo_p lo_n ib_buf en enb vdd 0 lo_buffer

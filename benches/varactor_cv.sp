@@ -12,11 +12,12 @@ ven    en_s 0 {vdd}
 ren    en_s en 100
 iref   0 iref 50u
 xbias  iref en enb nbias ib_buf ib_div ib_c2c vdd 0 tail_bias
+xfilt  nbias ngate iref en enb 0 vdd 0 tail_filter
 rbuf   ib_buf 0 10k
 rdiv   ib_div 0 10k
 rc2c   ib_c2c 0 20k
 xind   tank_p tank_n ind_tank
-xcore  tank_p tank_n nbias nbias iref cmb cmb en vdd 0 vco_core
+xcore  tank_p tank_n nbias ngate iref cmb cmb en vdd 0 vco_core
 
 * ------------------------------------------------------------------------------
 * Varactor alone

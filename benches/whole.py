@@ -17,6 +17,14 @@ from impetus_lo.wake import (  # noqa: E402
 T_EN = 10e-9
 T_STOP = T_EN + 460e-9
 
+# At the slow corner, where start-up is slowest, a second run takes en low
+# for 10 ns once the filter's wide switch has opened and wakes the macro
+# again. Its start-up is held to the first run's settled swing.
+PULSE_CORNER = "slow"
+T_SLEEP = T_EN + 60e-9
+T_BACK = T_SLEEP + 10e-9
+T_PULSE_STOP = T_BACK + 40e-9
+
 # ref_clk of wake.cir rises at 3 ns and every 20 ns after.
 REF_FIRST = 3e-9
 REF_PERIOD = 20e-9
@@ -84,6 +92,26 @@ def main():
     print("count_error = %d" % abs(count - model))
     print("startup_ns = %.3f" % (startup * 1e9))
     print("swing_mv = %.1f" % (final * 1e3))
+
+    if os.environ.get("SIGNOFF_CORNER") == PULSE_CORNER:
+        startup_after_pulse(final)
+
+
+def startup_after_pulse(settled):
+    folder = spice.work_dir()
+    tank = os.path.join(folder, "tank_pulse.txt")
+    control = [
+        "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
+        "wrdata %s vtank" % tank,
+    ]
+    deck = wake_deck("whole macro at code 8, en low for 10 ns", T_EN, T_PULSE_STOP,
+                     ["v(xdut.tank_p)", "v(xdut.tank_n)"], control, klu=True,
+                     sleep=(T_SLEEP, T_BACK))
+    spice.run(deck, "whole_pulse")
+    time, value = load_waveform(tank)
+    startup, _ = measure.startup_time(time, value, T_BACK, None, None,
+                                      span=0.25e-9, final=settled)
+    print("startup_pulse_ns = %.3f" % (startup * 1e9))
 
 
 if __name__ == "__main__":

@@ -17,14 +17,15 @@ C {ipin.sym} -300 -140 0 0 {name=p7 lab=enb}
 C {iopin.sym} -100 -220 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -100 -180 0 0 {name=p9 lab=vss}
 T {Loads} -400 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=out_n}
-T {346 ohm: gain 1 at 5.6 GHz into 90 fF} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=2e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {500 ohm: the pair's gm limits the swing, so a larger
+load gains more than the 4.5 GHz output pole loses} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=out_p}
-T {346 ohm: matches R1} 340 -50 0 0 0.2 0.2 {}
+T {500 ohm: matches R1} 340 -50 0 0 0.2 0.2 {}
 T {Differential pair} -400 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd rfmode=1"
@@ -93,15 +94,21 @@ C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R4 w=0.5e-6 l=15e-6 model=rppd body=vss
 C {lab_pin.sym} 900 570 0 1 {name=l31 lab=vb}
 C {lab_pin.sym} 900 630 0 1 {name=l32 lab=gn}
 T {7.8 kohm: matches R3} 940 550 0 0 0.2 0.2 {}
-T {Gate bias divider} -400 740 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R5 w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Gate bias replica} -400 740 0 0 0.3 0.3 {}
+T {vb is the pair's own Vgs over about 0.1 V, not a fixed part of vdd, so the pair keeps
+out of triode at ff and 1.08 V and the gate bias does not climb with the supply.} -400 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R5 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l33 lab=divider}
 C {lab_pin.sym} 0 830 0 1 {name=l34 lab=vb}
-T {1.2 kohm: vb near 0.95 vdd} 40 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=R6 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 770 0 1 {name=l35 lab=vb}
-C {lab_pin.sym} 300 830 0 1 {name=l36 lab=vss}
-T {26 kohm: divider near 45 uA} 340 750 0 0 0.2 0.2 {}
+T {4.2 kohm: about 45 uA into the replica at tt} 40 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 320 770 0 1 {name=l59 lab=vb}
+C {lab_pin.sym} 280 800 0 0 {name=l60 lab=vb}
+C {lab_pin.sym} 320 830 0 1 {name=l61 lab=replica}
+C {lab_pin.sym} 320 800 0 1 {name=l62 lab=vss}
+T {W 0.4u: 1/25 of M1 near the pair's current density} 360 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.4u pd=8.76u}
@@ -109,8 +116,20 @@ C {lab_pin.sym} 620 830 0 1 {name=l37 lab=divider}
 C {lab_pin.sym} 580 800 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 620 770 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 620 800 0 1 {name=l40 lab=vdd}
-T {top switch, 120 ohm: in sleep vb falls to vss, so the pair
-and the tail are both off and the tail leakage stops} 660 750 0 0 0.2 0.2 {}
+T {top switch, 120 ohm} 660 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 920 770 0 1 {name=l63 lab=vb}
+C {lab_pin.sym} 880 800 0 0 {name=l64 lab=enb}
+C {lab_pin.sym} 920 830 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 920 800 0 1 {name=l66 lab=vss}
+T {sleep clamp: the replica alone would leave vb near a threshold,
+so vb is pulled to vss and the pair and tail stay off} 960 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R6 w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 770 0 1 {name=l35 lab=replica}
+C {lab_pin.sym} 1200 830 0 1 {name=l36 lab=vss}
+T {2.7 kohm: replica source near 0.1 V, where the tail sits} 1240 750 0 0 0.2 0.2 {}
 T {Wire loads} -400 940 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=l41 lab=gp}

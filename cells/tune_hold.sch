@@ -283,22 +283,24 @@ C {lab_pin.sym} 3620 570 0 1 {name=l36s lab=vdd}
 C {lab_pin.sym} 3620 600 0 1 {name=l36b lab=vdd}
 T {W 3u: copy of MP12 drain} 3660 640 0 0 0.2 0.2 {}
 T {Tracking switch} 4000 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN15 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN15 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=13.36p ad=12.16p ps=78.68u pd=70.08u}
 C {lab_pin.sym} 4020 -30 0 1 {name=l37d lab=vctrl}
 C {lab_pin.sym} 3980 0 0 0 {name=l37g lab=holdb}
 C {lab_pin.sym} 4020 30 0 1 {name=l37s lab=vtune}
 C {lab_pin.sym} 4020 0 0 1 {name=l37b lab=vss}
-T {W 16u: passes the low end of vtune; its noise is FM on the tank} 4060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 200 0 0 {name=MP15 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W 64u: both devices pass mid-supply in weak inversion at ss, 1.08 V, -40 C,
+and vctrl carries their thermal noise as FM on the tank. 16u with a 32u PMOS
+gave up to 9.7 nV/rtHz at 1 MHz near 0.56 V, 64u with 64u gives 5.8} 4060 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 200 0 0 {name=MP15 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.48p ad=6.08p ps=50.12u pd=33.52u}
+as=13.36p ad=12.16p ps=78.68u pd=70.08u}
 C {lab_pin.sym} 4020 230 0 1 {name=l38d lab=vctrl}
 C {lab_pin.sym} 3980 200 0 0 {name=l38g lab=hold}
 C {lab_pin.sym} 4020 170 0 1 {name=l38s lab=vtune}
 C {lab_pin.sym} 4020 200 0 1 {name=l38b lab=vdd}
-T {W 32u: carries mid-supply alone at ss, -40 C, where 8u gave 0.1 mS} 4060 240 0 0 0.2 0.2 {}
+T {W 64u: carries most of vctrl near 0.6 V at slow, where 32u left 6.6 nV/rtHz} 4060 240 0 0 0.2 0.2 {}
 T {Wire loads} 4400 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 4400 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 4400 -30 0 0 {name=l39a lab=vctrl}

@@ -161,10 +161,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M10 l=0.36u w=40u ng=4 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {lab_pin.sym} 20 570 0 1 {name=l70 lab=rtail}
-C {lab_pin.sym} -20 600 0 0 {name=l71 lab=ngate}
+C {lab_pin.sym} -20 600 0 0 {name=l71 lab=nbias}
 C {lab_pin.sym} 20 630 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l73 lab=vss}
-T {tail reference 40u: 1:12 of the tail at 250 uA, same finger} 50 640 0 0 0.2 0.2 {}
+T {tail reference 40u: 1:12 of the tail at 250 uA, same finger.
+A plain diode on nbias, so the filter to ngate sits outside its loop} 50 640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -405,3 +405,145 @@ doc/datasheet.md names, unless a row names another run.
        committed with its generator and commit.
      - doc/crossings.md (commit c6b6456); buffer_swing at ff and ss, 1.08 V,
        85 C listed in signoff/pending
+
+5 Review of the repairs
+=======================
+
+The repairs of Section 4 were reviewed by a clean-clone run of CI (commit
+4aaa40a), by reading the model, the noise bench and its notes and the
+netlists of tail_bias, vco_core and lo_cal, and by free-running transients of
+the extracted tank at tt and fast with iref at 49, 50 and 51 uA. The mend of
+DR-35 was read once more for faults at limits and mode changes before it was
+built (DR-44 to DR-48). The fixes below are built in this release. Figures
+are those of the sign-off run that doc/datasheet.md names, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-35
+     - With the tail FM path in the estimate, phase_noise missed at every
+       corner (-101.4, -103.7 and -99.4 dBc/Hz at tt, slow and fast), because
+       the tail copied its reference chain 60 times: about 300 pA/rtHz on
+       the 3 mA tail at 1 MHz, mostly XM10's flicker noise.
+     - serious
+     - The tail XM5 takes its gate from the reference diode through a
+       low-pass in the new leaf cell tail_filter: R1 (rhigh, 3.2 Mohm at
+       tt) and C1 (cap_cmim, 13.5 pF), a corner near 3.7 kHz. At wake a boost
+       from iref and a wide switch slew C1 (doc/notes/tail-filter-wake.md).
+     - phase_noise at every corner; noise bench's tail sources; startup,
+       count, tail_current, tail_headroom, tail_loop_margin and
+       filter_loop_gain; inductor fault
+   * - DR-36
+     - A filter between nbias and ngate as they were wired would have sat
+       inside the reference's own loop (XM10's gate was ngate) and filtered
+       nothing within that loop's bandwidth.
+     - serious
+     - XM10's gate moves onto nbias inside vco_core, which is redrawn (its
+       gate rail is cut over the inner dummies, bridged on metal3, and
+       XM10's piece runs up to nbias on metal4). The reference is a plain
+       diode, and the filter feeds XM5 alone.
+     - vco_core configuration (DRC, LVS); noise bench's tail sources;
+       bias_loops: the loop through the filter (filter_peak_db) and the
+       diode's step (diode_pm_deg)
+   * - DR-37
+     - The term that decided the row came only from the model's driven runs,
+       and two runs of one tree differed by 0.5 dB at tt.
+     - moderate
+     - The noise bench measures the frequency slope per ampere of tail
+       current on free-running runs of the tank at two tail currents and
+       prints it beside the model's product, with their ratio in dB, and
+       takes the slopes from enough points to repeat.
+     - noise bench (ktail_osc, ktail_model, ktail_ratio_db at every corner)
+   * - DR-38
+     - The notes gave the tail densities needed for the row as 197, 249 and
+       133 pA/rtHz against their own tables' 183, 243 and 146.
+     - minor
+     - The targets are taken from the bench's terms.
+     - doc/notes/tail-noise-fm.md
+   * - DR-39
+     - The noise bench tuned to 5.5 GHz on the AC resonance, where the tank
+       oscillates 1 to 2 % higher.
+     - minor
+     - The bench tunes to where the oscillation is at 5.5 GHz and prints
+       that frequency.
+     - noise bench (osc_ghz at every corner)
+   * - DR-40
+     - After done no register of lo_cal toggled, but its divided clock still
+       ran on every clock pin of its domain (0.71 mA at tt).
+     - moderate
+     - The divided clock is gated at done by the kit's sg13g2_lgcp_1,
+       enabled by the domain's own finished register and opened again by
+       en. The divider chain keeps running after done, to give div8 to the
+       loop that follows (doc/notes/lo_cal-clock-gate.md).
+     - logic_bench gated-clock cases (no toggle in 3 us after done on the
+       three corners' model tables); flow; make after-done (lo_cal 0.038 mA
+       after done against 0.714 mA before, scratch run at tt)
+   * - DR-41
+     - buffer_swing missed at two crossings (395.3 mV at ss with bcs
+       passives, 391.5 mV at ff, 85 C, 1.08 V), because the CML swing is a
+       current times an rppd load.
+     - moderate
+     - The pair's gate bias comes from a diode-connected copy of the pair
+       (the pair's own Vgs plus about 0.1 V) instead of 0.95 vdd, and the
+       loads go from 346 to 500 ohm (doc/notes/lo_buffer-swing.md).
+     - buffer_swing at the sign-off corners; buffer_swing_crossings at
+       ss_bcs and ff_hot_low (doc/crossings.md)
+   * - DR-42
+     - CI took 45.4 to 57.9 minutes, and the long benches started late.
+     - minor
+     - The benches are listed longest first, and the README gives each
+       bench's start, end and CPU minutes.
+     - README, section 4
+   * - DR-43
+     - At slow, tune_hold's switch passed mid-supply with little overdrive,
+       so the tune path was 21 % of the estimate.
+     - moderate
+     - tune_hold's switch goes from 16 and 32 um to 64 and 64 um, because
+       the kit has no lower-threshold thin-oxide device
+       (doc/notes/tune_hold-switch-noise.md).
+     - noise bench's tune_noise_nv and share_tune_pct at slow
+   * - DR-44
+     - One switch across the filter resistor cannot both slew the capacitor
+       and open cleanly.
+     - serious
+     - A wide switch (80u) slews C1 with the boost and opens 20 to 45 ns
+       after en. A small switch (16u) with half-size dummies stays closed
+       until done and opens at done.
+     - bias_timing (done_step_pct at every corner, within 0.1 %); whole
+       (count)
+   * - DR-45
+     - A boost through the replica pair would push XM10 into triode and the
+       tail past 3.5 mA.
+     - serious
+     - The boost is 20 times a copy of the iref diode (about 2 mA) into
+       nbias, where ten copies of XM10 beside the replica, switched at their
+       drains, take most of it. Its share is set so that nbias stays under
+       the diode voltage at the fast corner.
+     - bias_timing (tail_peak_ma through both wakes at every corner)
+   * - DR-46
+     - en low for 5 to 20 ns during or after the search: a one-shot that
+       re-arms through its own RC gives a short boost.
+     - serious
+     - Both timers are emptied by a 2u NMOS as soon as en falls.
+     - bias_timing (tail_on_pulse_ns); whole at slow (startup_pulse)
+   * - DR-47
+     - With 0.65 Mohm at fast and 13.5 pF the resistor's noise would be
+       about 82 pA/rtHz of tail current.
+     - moderate
+     - R1 is 3.2 Mohm at tt and 2.1 Mohm at fast with 13.5 pF, C times
+       root R 1.5 times that of 1 Mohm and 15 pF at fast.
+     - noise bench's filter resistor check and tail sources at fast
+   * - DR-48
+     - The leakage check took XM5's gate current times R at 85 C only.
+     - minor
+     - The vco bench prints the whole current into the tail gate times R1
+       as a shift of the tail at every corner. A single short sleep clamp
+       leaked 1.7 nA at fast, so the clamp is a stack of two.
+     - gate_leakage row (vco bench at every corner)

@@ -52,6 +52,10 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 
 # Liberty limits every net to a fanout of 8, clock nets included. Without
 # buffers along the tree the root drives all 16 leaf buffers.
+#
+# The divided clock's tree starts at lo_cal's own clock gate (div_gate). The
+# platform lists sg13g2_lgcp_1 as dont_use, which keeps it out of mapping and
+# resizing and leaves the instance as written.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 

@@ -8,8 +8,9 @@
 
 # The divided clock runs at the VCO frequency over 8. Code 1, the highest code
 # that any window counts at, oscillates at or below 6.0 GHz at the fast corner
-# (large-signal frequency). After done the counter and every other register
-# are held, so a VCO pulled higher by vtune clocks no counting.
+# (large-signal frequency). After done the kit's clock gate (div_gate) stops
+# the clock of every divided-clock register, so a VCO pulled higher by vtune
+# clocks no register. The gate's enable is timed by its clock-gating check.
 set vco_ceiling_ghz 6.0
 set ref_period      20.0
 set div_period      [expr {8.0 / $vco_ceiling_ghz}]

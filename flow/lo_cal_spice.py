@@ -5,7 +5,8 @@
 """Write lo_cal_cells.spice from lo_cal_cells.v.
 
 Pins follow the order of each cell's .subckt line in the kit SPICE library,
-because Yosys write_spice takes the Liberty order instead.
+because Yosys write_spice takes the Liberty order instead. Yosys builds no
+clock tree, so every clock net gets buffers as the flow's tree would have.
 """
 
 import argparse
@@ -18,6 +19,11 @@ PORTS = (["ref_clk", "en", "div_clk"]
          + ["hold", "done"]
          + [f"count{i}" for i in range(8, -1, -1)])
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
+
+# Clock-tree stand-in, after the flow's tree (four sinks a buffer)
+CLOCK_PIN = "CLK"
+CLOCK_BUFFER = ("sg13g2_buf_8", "A", "X")
+CLOCK_FANOUT = 4
 
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", re.S | re.M)
 PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
@@ -38,6 +44,63 @@ def spice_net(name):
     return re.sub(r"\[(\d+)\]", r"\1", name.strip().lstrip("\\").strip())
 
 
+def read_cells(text, orders, kit):
+    """Kit instances as [cell, name, {pin: net}], with SPICE net names."""
+    aliases = {}
+    cells = []
+    for cell, instance, body in INSTANCE.findall(text):
+        if cell not in orders:
+            sys.exit(f"{cell} is not in {kit}")
+        pins = {pin: net for pin, net in PIN.findall(body)}
+        nets = {}
+        for pin in orders[cell]:
+            if pin in SUPPLIES:
+                continue
+            if pin not in pins or not pins[pin]:
+                sys.exit(f"{instance}: pin {pin} of {cell} is not connected")
+            # Net names must stay distinct after the bracket removal
+            net = spice_net(pins[pin])
+            if aliases.setdefault(net, pins[pin].strip()) != pins[pin].strip():
+                sys.exit(f"nets {aliases[net]} and {pins[pin]} collide as {net}")
+            nets[pin] = net
+        cells.append([cell, spice_net(instance).strip("_"), nets])
+    return cells, set(aliases)
+
+
+def add_clock_trees(cells, used):
+    """Buffer every net that drives more than CLOCK_FANOUT clock pins.
+
+    The sinks are split into groups of CLOCK_FANOUT, each behind its own
+    buffer, level by level until the net itself drives CLOCK_FANOUT loads
+    at most. A flop pin on a weak driver would otherwise never reach the
+    rail at the divided clock.
+    """
+    buffer, input_pin, output_pin = CLOCK_BUFFER
+    sinks = {}
+    for cell in cells:
+        if CLOCK_PIN in cell[2]:
+            sinks.setdefault(cell[2][CLOCK_PIN], []).append((cell[2], CLOCK_PIN))
+
+    added = []
+    for net, loads in sorted(sinks.items()):
+        level = 0
+        while len(loads) > CLOCK_FANOUT:
+            inputs = []
+            for index in range(0, len(loads), CLOCK_FANOUT):
+                branch = f"{net}_tree{level}_{index // CLOCK_FANOUT}"
+                if branch in used:
+                    sys.exit(f"clock-tree net {branch} is already in the design")
+                used.add(branch)
+                for pins, pin in loads[index:index + CLOCK_FANOUT]:
+                    pins[pin] = branch
+                pins = {input_pin: net, output_pin: branch}
+                added.append([buffer, f"clkbuf_{branch}", pins])
+                inputs.append((pins, input_pin))
+            loads = inputs
+            level += 1
+    return cells + added
+
+
 def main():
     pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     parser = argparse.ArgumentParser()
@@ -52,31 +115,18 @@ def main():
     if re.search(r"^\s*assign\b", text, re.M):
         sys.exit(f"{args.verilog}: assign statements are not handled, rerun flow/synth.ys")
 
-    # Net names must stay distinct after the bracket removal
-    aliases = {}
-    lines = []
-    for cell, instance, body in INSTANCE.findall(text):
-        if cell not in orders:
-            sys.exit(f"{cell} is not in {args.kit}")
-        pins = {pin: net for pin, net in PIN.findall(body)}
-        nodes = []
-        for pin in orders[cell]:
-            if pin in SUPPLIES:
-                nodes.append(SUPPLIES[pin])
-            elif pin in pins and pins[pin]:
-                net = spice_net(pins[pin])
-                if aliases.setdefault(net, pins[pin].strip()) != pins[pin].strip():
-                    sys.exit(f"nets {aliases[net]} and {pins[pin]} collide as {net}")
-                nodes.append(net)
-            else:
-                sys.exit(f"{instance}: pin {pin} of {cell} is not connected")
-        lines.append(f"x{spice_net(instance).strip('_')} {' '.join(nodes)} {cell}")
-
-    if not lines:
+    cells, nets = read_cells(text, orders, args.kit)
+    if not cells:
         sys.exit(f"no kit cells in {args.verilog}")
-    missing = [port for port in PORTS if port not in aliases]
+    missing = [port for port in PORTS if port not in nets]
     if missing:
         sys.exit(f"ports not driven or used: {' '.join(missing)}")
+    cells = add_clock_trees(cells, nets)
+
+    lines = []
+    for cell, instance, pins in cells:
+        nodes = [SUPPLIES[pin] if pin in SUPPLIES else pins[pin] for pin in orders[cell]]
+        lines.append(f"x{instance} {' '.join(nodes)} {cell}")
 
     with open(args.spice, "w") as out:
         out.write("* lo_cal_cells.spice  lo_cal on SG13G2 standard cells\n\n")

@@ -254,7 +254,21 @@ foreach {name x} {tail_dummy -23.56 tail -13.24 tail_dummy -2.92 tail_ref 0
 
 rect m3 -22.6 [- $y 2.0] 22.6 [+ $y 4.3]
 rect m3  -1.8 [- $y 4.3]  1.8 [- $y 2.6]
-rect m2 -22.2 [+ $y 5.12] 22.2 [+ $y 5.32]
+
+# M5's gate rail (ngate) is cut over the inner dummies and bridged on metal3,
+# and the middle piece takes M10's gates up to nbias on metal4.
+rect m2 -22.2 [+ $y 5.12] -2.2 [+ $y 5.32]
+rect m2   2.2 [+ $y 5.12] 22.2 [+ $y 5.32]
+rect m2 -1.95 [+ $y 5.12] 1.95 [+ $y 5.32]
+foreach x {-3.5 3.5} {
+    rect m2 [- $x 0.3] [+ $y 5.02] [+ $x 0.3] [+ $y 5.42]
+    stack 2 3 $x [+ $y 5.22]
+}
+rect m3 -3.7 [+ $y 5.02] 3.7 [+ $y 5.42]
+rect m2 0.9 [+ $y 5.12] 1.5 [+ $y 6.3]
+stack 2 4 1.2 [+ $y 6.0]
+rect m4 1.0 [+ $y 5.8] 1.4 [+ $y_nmos 2.2]
+via 3 1.05 [+ $y_nmos 1.65] 1.35 [+ $y_nmos 2.15]
 tap p -24.45 [- $y 6.2] 24.45 [- $y 5.4]
 
 # tail and rtail up to the pair row

@@ -91,6 +91,33 @@ def startup(run, folder, label):
     save(figure, os.path.join(folder, "datasheet_startup.png"), label)
 
 
+def wake(run, folder, label):
+    figure, axes = plt.subplots(3, 2, figsize=(7.5, 5.4), dpi=90, sharex=True)
+    for column, corner in enumerate(("slow", "fast")):
+        data = np.loadtxt(bench_file(run, "bias_timing", corner, "wake.txt"))
+        keep = (data[:, 0] < 120e-9) & np.append(np.diff(data[:, 0]) != 0, True)
+        time = data[keep, 0] * 1e9
+        tail, ngate, nbias = data[keep, 1], data[keep, 3], data[keep, 5]
+        boost, wide, hold = data[keep, 7], data[keep, 9], data[keep, 11]
+        axes[0, column].plot(time, tail * 1e3, color=COLOURS[corner])
+        axes[0, column].axhline(3.5, color="0.5", lw=0.8, ls="--")
+        axes[0, column].set_title("%s corner, en rises at 15 ns" % corner)
+        axes[1, column].plot(time, ngate * 1e3, label="ngate")
+        axes[1, column].plot(time, nbias * 1e3, ls="--", label="nbias")
+        axes[2, column].plot(time, boost, label="boost")
+        axes[2, column].plot(time, wide, label="wide switch")
+        axes[2, column].plot(time, hold, label="small switch (hold)")
+        axes[2, column].set_xlabel("time (ns)")
+        for axis in axes[:, column]:
+            axis.grid(True, alpha=0.3)
+    axes[0, 0].set_ylabel("tail (mA)")
+    axes[1, 0].set_ylabel("gate (mV)")
+    axes[2, 0].set_ylabel("switch gates (V)")
+    axes[1, 1].legend(fontsize=7)
+    axes[2, 1].legend(fontsize=7)
+    save(figure, os.path.join(folder, "datasheet_wake.png"), label)
+
+
 def corner_kelvin(corner):
     with open(os.path.join(ROOT, "signoff", "impetus_lo.limits.toml"), "rb") as handle:
         limits = tomllib.load(handle)
@@ -140,6 +167,7 @@ def phase_noise_curve(run, folder, label):
 def main(run, folder, label):
     frequency_per_code(run, folder, label)
     startup(run, folder, label)
+    wake(run, folder, label)
     phase_noise_curve(run, folder, label)
 
 

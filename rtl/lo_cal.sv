@@ -82,6 +82,7 @@ module lo_cal (
     // Divided-clock domain
     // =========================================================================
 
+    logic       div_gated;
     logic [1:0] div_sync;
     logic       div_rst_n;
     logic [2:0] window_sync;
@@ -101,31 +102,41 @@ module lo_cal (
     logic       keep;
     logic [3:0] trial;
 
+    // Clock gate
+    // Every register of this domain runs on div_gated, which the kit's latch
+    // gate stops once finished is set. finished changes on a rising edge or,
+    // through the clear, while the whole domain is held in reset, so the
+    // enable is steady while div_clk is high. en clears finished and opens
+    // the gate again for the next search.
+    sg13g2_lgcp_1 div_gate (
+        .CLK  (div_clk),
+        .GATE (~finished),
+        .GCLK (div_gated)
+    );
+
     // Reset synchroniser
-    always_ff @(posedge div_clk or negedge en)
+    always_ff @(posedge div_gated or negedge en)
         if (!en) div_sync <= '0;
         else     div_sync <= {div_sync[0], 1'b1};
 
     assign div_rst_n = div_sync[1];
 
     // Clock-running report to the reference domain
-    always_ff @(posedge div_clk or negedge div_rst_n)
+    always_ff @(posedge div_gated or negedge div_rst_n)
         if (!div_rst_n) running <= 1'b0;
         else            running <= 1'b1;
 
     // Window edge detector
     // Both edges of the window pass the same two flops, so the window seen
     // here has the reference length to within one divided-clock period.
-    // restart marks the rise, and it stays high once the search has finished
-    // so that the counter is held in its restart state after done.
-    always_ff @(posedge div_clk or negedge div_rst_n)
+    always_ff @(posedge div_gated or negedge div_rst_n)
         if (!div_rst_n) begin
             window_sync  <= '0;
             restart      <= 1'b0;
             window_close <= 1'b0;
         end else begin
             window_sync  <= {window_sync[1:0], window};
-            restart      <= (window_sync[1] & ~window_sync[2]) | finished;
+            restart      <= window_sync[1] & ~window_sync[2];
             window_close <= ~window_sync[1] & window_sync[2];
         end
 
@@ -141,7 +152,7 @@ module lo_cal (
             ones_below_next[i] = ones_below_next[i-1] & high[i-1];
     end
 
-    always_ff @(posedge div_clk or negedge div_rst_n)
+    always_ff @(posedge div_gated or negedge div_rst_n)
         if (!div_rst_n) begin
             low         <= '0;
             high        <= '0;
@@ -159,7 +170,7 @@ module lo_cal (
     // A toggle still pending in high_toggle is the wrap of the window's last
     // cycles, so the upper bits are taken with it applied. This is the value
     // that high takes next, so the count needs no adder.
-    always_ff @(posedge div_clk or negedge div_rst_n)
+    always_ff @(posedge div_gated or negedge div_rst_n)
         if (!div_rst_n) begin
             snap_low  <= '0;
             snap_high <= '0;
@@ -172,7 +183,7 @@ module lo_cal (
     // stage[0] forms the count, stage[1] compares it, stage[2] closes the next
     // trial bit and stage[5] opens the rejected bit. The three cycles between
     // close and open keep the bank from passing through a lower code.
-    always_ff @(posedge div_clk or negedge div_rst_n)
+    always_ff @(posedge div_gated or negedge div_rst_n)
         if (!div_rst_n) begin
             stage    <= '0;
             count    <= '0;

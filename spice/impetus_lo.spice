@@ -12,8 +12,9 @@
 * Bias and tank
 * ------------------------------------------------------------------------------
 xbias  iref en enb nbias ib_buf ib_div ib_c2c vdd vss        tail_bias
+xfilt  nbias ngate iref en enb hold vdd vss                  tail_filter
 xind   tank_p tank_n                                         ind_tank
-xcore  tank_p tank_n nbias nbias iref cmb cmb en vdd vss                   vco_core
+xcore  tank_p tank_n nbias ngate iref cmb cmb en vdd vss     vco_core
 xbank  tank_p tank_n b0 b1 b2 b3 b0n b1n b2n b3n vss         cap_bank
 xvar   tank_p tank_n vctrl hold en vdd vss                        varactor
 xhold  vtune hold en enb vctrl vdd vss                       tune_hold

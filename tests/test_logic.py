@@ -24,6 +24,14 @@ def bench_module(name):
     return module
 
 
+def flow_module(name):
+    path = os.path.join(ROOT, "flow", name + ".py")
+    spec = importlib.util.spec_from_file_location("flow_" + name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def listed_misses():
     with open(os.path.join(HERE, "logic", "misses.txt")) as handle:
         return {line.strip() for line in handle
@@ -49,8 +57,9 @@ def run_testbench(folder, plusargs, rtl=os.path.join(ROOT, "rtl", "lo_cal.sv")):
     image = os.path.join(str(folder), "tb_lo_cal.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", image, rtl,
                     os.path.join(ROOT, "benches", "vco_table.sv"),
-                    os.path.join(HERE, "logic", "tb_lo_cal.sv")],
-                   check=True, timeout=300)
+                    os.path.join(HERE, "logic", "tb_lo_cal.sv")]
+                   + bench_module("logic").kit_models(),
+                   check=True, capture_output=True, timeout=300)
     result = subprocess.run(["vvp", "-n", image, "+root=" + ROOT] + plusargs,
                             capture_output=True, text=True, timeout=600)
     return result.stdout.splitlines()
@@ -98,13 +107,13 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     assert figure(lines, "failures") == 3
 
 
-# A counter that runs on after done, or a fifth window, fails every quiet case
-@pytest.mark.parametrize("good, bad", [
-    ("restart      <= (window_sync[1] & ~window_sync[2]) | finished;",
-     "restart      <= window_sync[1] & ~window_sync[2];"),
-    ("running_sync[1] && windows != WINDOWS", "running_sync[1] && !done"),
+# A gate left open fails the gated-clock and quiet cases, and a fifth window
+# fails the quiet cases
+@pytest.mark.parametrize("good, bad, failing", [
+    (".GATE (~finished),", ".GATE (1'b1),", ["gated clock", "quiet after done"]),
+    ("running_sync[1] && windows != WINDOWS", "running_sync[1] && !done", ["quiet after done"]),
 ])
-def test_quiet_cases_catch_activity_after_done(tmp_path, good, bad):
+def test_cases_catch_activity_after_done(tmp_path, good, bad, failing):
     with open(os.path.join(ROOT, "rtl", "lo_cal.sv")) as handle:
         text = handle.read()
     assert text.count(good) == 1
@@ -114,10 +123,61 @@ def test_quiet_cases_catch_activity_after_done(tmp_path, good, bad):
     listing.write_text("tests/cases/logic_table_typical.txt\n")
 
     lines = run_testbench(tmp_path, ["+tables=%s" % listing], str(rtl))
-    quiet = [line for line in lines if "quiet after done" in line]
-    assert len(quiet) == 3
-    assert all(line.startswith("FAIL  ") for line in quiet)
-    assert figure(lines, "failures") == 3
+    watched = [line for line in lines if line[6:].startswith(("gated clock", "quiet after done"))]
+    assert len(watched) == 6
+    for line in watched:
+        assert line.startswith("FAIL  ") == line[6:].startswith(tuple(failing)), line
+    assert figure(lines, "failures") == 3 * len(failing)
+
+
+# ------------------------------------------------------------------------------
+# Kit-cell netlist
+# ------------------------------------------------------------------------------
+
+def flops(count, clock):
+    return [["sg13g2_dfrbpq_1", "f%d" % index,
+             {"Q": "q%d" % index, "CLK": clock, "D": "d", "RESET_B": "r"}]
+            for index in range(count)]
+
+
+@pytest.mark.parametrize("sinks, buffers", [(4, 0), (10, 3), (64, 20)])
+def test_clock_tree_stand_in(sinks, buffers):
+    netlist = flow_module("lo_cal_spice")
+    cells = netlist.add_clock_trees(flops(sinks, "clk"), {"clk", "d", "r"})
+    added = [cell for cell in cells if cell[0] == "sg13g2_buf_8"]
+    assert len(added) == buffers
+
+    # Every flop still hangs below clk, and no net drives more than four loads
+    drivers = {cell[2]["X"]: cell[2]["A"] for cell in added}
+    for cell in cells[:sinks]:
+        net = cell[2]["CLK"]
+        while net in drivers:
+            net = drivers[net]
+        assert net == "clk"
+    loads = [cell[2].get("CLK", cell[2].get("A")) for cell in cells]
+    assert max(loads.count(net) for net in set(loads)) <= 4
+
+
+def test_clock_tree_stops_on_a_taken_name():
+    netlist = flow_module("lo_cal_spice")
+    with pytest.raises(SystemExit):
+        netlist.add_clock_trees(flops(5, "clk"), {"clk", "clk_tree0_0"})
+
+
+# ------------------------------------------------------------------------------
+# lo_cal in d_cosim
+# ------------------------------------------------------------------------------
+
+def test_cosim_smoke_loads_the_built_logic():
+    # 662.5 MHz over 16 periods of 20 ns is 212 counts, so every trial keeps
+    # its bit
+    assert os.path.isfile(os.path.join(ROOT, "build", "rtl", "lo_cal.vvp")), "make rtl"
+    result = subprocess.run(["ngspice", "-b", os.path.join(CASES, "cosim_smoke.sp")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    lines = result.stdout.splitlines()
+    assert figure(lines, "final_code") == 15
+    assert 211 <= figure(lines, "final_count") <= 213
+    assert 1.40 < figure(lines, "done_us") <= 1.5
 
 
 # ------------------------------------------------------------------------------
@@ -191,6 +251,10 @@ def test_logic_bench_stops_on_errors(tmp_path):
     lines = logic.simulate("silent", [str(silent)], str(tmp_path))
     with pytest.raises(logic.BenchError):
         logic.summary(lines, "silent", "failures")
+
+    logic.KIT_VERILOG = str(tmp_path / "nokit")
+    with pytest.raises(logic.BenchError):
+        logic.kit_models()
 
     crashing = tmp_path / "crashing.sv"
     crashing.write_text("module crashing; initial $fatal(1, \"stop\"); endmodule\n")

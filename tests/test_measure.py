@@ -75,12 +75,17 @@ def test_frequency_refuses_an_empty_window():
 # Start-up
 # ------------------------------------------------------------------------------
 
+def growing_sine(tau, start, stop):
+    """0.8 V sine whose envelope rises as 1 - exp(-t / tau) from start."""
+    time = np.arange(0.0, stop, STEP)
+    grow = np.where(time > start, 1.0 - np.exp(-(time - start) / tau), 0.0)
+    return time, 0.8 * grow * np.sin(2 * math.pi * F0 * time)
+
+
 def test_startup_of_a_known_envelope():
     tau = 2e-9
     start = 5e-9
-    time = np.arange(0.0, 60e-9, STEP)
-    grow = np.where(time > start, 1.0 - np.exp(-(time - start) / tau), 0.0)
-    value = 0.8 * grow * np.sin(2 * math.pi * F0 * time)
+    time, value = growing_sine(tau, start, 60e-9)
     startup, final = measure.startup_time(time, value, start, 40e-9, 55e-9,
                                           span=1.0 / F0)
     assert final == pytest.approx(0.8, rel=2e-3)
@@ -97,6 +102,27 @@ def test_startup_counts_from_enable():
     first, _ = measure.startup_time(time, early, 0.0, 40e-9, 55e-9, 1.0 / F0)
     second, _ = measure.startup_time(time, late, late_start, 40e-9, 55e-9, 1.0 / F0)
     assert first == pytest.approx(second, abs=1.0 / F0)
+
+
+def test_startup_to_a_given_final_swing():
+    tau = 2e-9
+    start = 5e-9
+    time, value = growing_sine(tau, start, 30e-9)
+    startup, final = measure.startup_time(time, value, start, None, None,
+                                          span=1.0 / F0, final=0.8)
+    assert final == 0.8
+    assert startup == pytest.approx(tau * math.log(10), abs=1.0 / F0)
+
+    # half the final swing is reached 3.2 times sooner than 90 % of it
+    early, _ = measure.startup_time(time, value, start, None, None,
+                                    span=1.0 / F0, final=0.8 / 0.9 * 0.5)
+    assert early == pytest.approx(tau * math.log(2), abs=1.0 / F0)
+
+
+def test_startup_to_a_given_final_refuses_a_start_past_the_run():
+    time, value = sine()
+    with pytest.raises(MeasureError):
+        measure.startup_time(time, value, 1.0, None, None, 1.0 / F0, final=0.5)
 
 
 def test_startup_refuses_a_window_past_the_run():

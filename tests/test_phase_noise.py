@@ -4,8 +4,10 @@
 
 import math
 
+import numpy as np
 import pytest
 
+from impetus_lo import measure
 from impetus_lo.model import phase_noise
 from impetus_lo.model.phase_noise import BOLTZMANN, leeson
 
@@ -173,6 +175,163 @@ def test_garbled_swing_trials_are_refused(arguments):
 def test_missing_or_garbled_tail_fm_input_is_refused(arguments):
     with pytest.raises(ValueError):
         phase_noise.tail_fm(*arguments)
+
+
+def test_tail_sweep_of_a_linear_tank_at_five_levels():
+    # each level driven about its own swing, so no two levels share amplitudes
+    tails = [-240e-6, -120e-6, 0.0, 120e-6, 240e-6]
+    trials = []
+    for step in tails:
+        amplitudes = [0.7 + 187.5 * step - 0.02, 0.7 + 187.5 * step + 0.025]
+        trials.append((amplitudes,) + linear_tank(amplitudes, step))
+    swing_slope, frequency_slope = phase_noise.tail_sweep(tails, trials)
+    assert swing_slope == pytest.approx(187.5, rel=1e-9)
+    assert frequency_slope == pytest.approx(-8.75e9 / 187.5, rel=1e-9)
+    reverse = phase_noise.tail_sweep(tails[::-1], trials[::-1])
+    assert reverse == pytest.approx((swing_slope, frequency_slope), rel=1e-9)
+
+
+def test_steady_state_fits_three_trials():
+    # errors of -5, +10 and -5 uS on trials 40 mV apart leave the fitted
+    # line's crossing at 0.7 V, where the outer two alone move it
+    amplitudes = [0.66, 0.70, 0.74]
+    conductance, frequency = linear_tank(amplitudes, 0)
+    conductance = [conductance[0] - 5e-6, conductance[1] + 10e-6, conductance[2] - 5e-6]
+    swing, _ = phase_noise.steady_state(amplitudes, conductance, frequency)
+    assert swing == pytest.approx(0.7, abs=1e-12)
+    outer, _ = phase_noise.steady_state(amplitudes[::2], conductance[::2], frequency[::2])
+    assert outer == pytest.approx(0.7 + 5e-6 / 8e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("tails, trials", [
+    ([0.0, 1e-4], [([0.68, 0.74], [-1e-4, 1e-4], [5.6e9, 5.6e9])]),
+    ([0.0], [([0.68, 0.74], [-1e-4, 1e-4], [5.6e9, 5.6e9])]),
+    ([0.0, float("nan")], [([0.68, 0.74], [-1e-4, 1e-4], [5.6e9, 5.6e9])] * 2),
+    ([0.0, 1e-4], [([0.68, 0.74], [-1e-4, 1e-4], [5.6e9, 5.6e9]),
+                   ([0.68, 0.74], [-1e-4, 1e-4, 2e-4], [5.6e9, 5.6e9])]),
+    ([0.0, 1e-4], None),
+    (None, [([0.68, 0.74], [-1e-4, 1e-4], [5.6e9, 5.6e9])] * 2),
+])
+def test_garbled_tail_sweep_is_refused(tails, trials):
+    with pytest.raises(ValueError):
+        phase_noise.tail_sweep(tails, trials)
+
+
+# ------------------------------------------------------------------------------
+# Tail slope on an oscillation
+# ------------------------------------------------------------------------------
+
+def oscillation(frequency, stop=60e-9, step=1 / 5.5e9 / 60):
+    time = np.arange(0.0, stop, step)
+    return time, 0.7 * np.sin(2 * math.pi * frequency * time + 0.3)
+
+
+def test_settled_frequency_of_a_known_oscillation():
+    time, value = oscillation(5.5e9)
+    whole, first, second = measure.settled_frequency(time, value, 20e-9, 59e-9)
+    assert whole == pytest.approx(5.5e9, rel=2e-6)
+    assert first == pytest.approx(5.5e9, rel=2e-6)
+    assert second == pytest.approx(5.5e9, rel=2e-6)
+
+
+def test_settled_frequency_shows_a_drift_between_halves():
+    # the frequency rises by 10 MHz over the 60 ns run, and the halves'
+    # centres lie 19.5 ns apart
+    time = np.arange(0.0, 60e-9, 1 / 5.5e9 / 60)
+    chirp = 10e6 / 60e-9
+    value = np.sin(2 * math.pi * (5.5e9 * time + chirp * time ** 2 / 2))
+    _, first, second = measure.settled_frequency(time, value, 20e-9, 59e-9)
+    assert second - first == pytest.approx(10e6 * 19.5e-9 / 60e-9, rel=0.02)
+    assert second > first
+
+
+@pytest.mark.parametrize("window", [(20e-9, 61e-9), (-1e-9, 40e-9), (40e-9, 20e-9),
+                                    (20e-9, float("nan"))])
+def test_settled_frequency_refuses_a_window_off_the_run(window):
+    time, value = oscillation(5.5e9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(time, value, *window)
+
+
+def test_settled_frequency_refuses_a_garbled_run():
+    time, value = oscillation(5.5e9)
+    value[2000] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(time, value, 20e-9, 59e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(time[:100], value, 0.0, 0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(time, np.zeros_like(time), 20e-9, 59e-9)
+
+
+def test_fit_slope_by_hand():
+    # -36 GHz/A about 3 mA of tail, through three points off the line by
+    # +1, -2 and +1 kHz, which the fit ignores
+    tails = [2.9e-3, 3.0e-3, 3.1e-3]
+    frequencies = [5.5e9 + 3.6e6 + 1e3, 5.5e9 - 2e3, 5.5e9 - 3.6e6 + 1e3]
+    assert phase_noise.fit_slope(tails, frequencies) == pytest.approx(-3.6e10, rel=1e-9)
+    assert phase_noise.fit_slope(tails[::-1], frequencies[::-1]) == \
+        pytest.approx(-3.6e10, rel=1e-9)
+
+
+def test_fit_slope_of_two_points_is_their_secant():
+    assert phase_noise.fit_slope([1.0, 3.0], [10.0, 4.0]) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("x, y", [
+    ([1.0], [2.0]),
+    ([1.0, 1.0], [2.0, 3.0]),
+    ([1.0, 2.0], [2.0]),
+    ([1.0, 2.0], [2.0, float("nan")]),
+    ([1.0, None], [2.0, 3.0]),
+    (None, [2.0, 3.0]),
+    ("12", [2.0, 3.0]),
+])
+def test_garbled_fit_is_refused(x, y):
+    with pytest.raises(ValueError):
+        phase_noise.fit_slope(x, y)
+
+
+def test_ratio_db_by_hand():
+    assert phase_noise.ratio_db(-7.2e10, -3.6e10) == pytest.approx(6.0206, abs=1e-4)
+    assert phase_noise.ratio_db(-3.6e10, -7.2e10) == pytest.approx(-6.0206, abs=1e-4)
+    assert phase_noise.ratio_db(3.9e10, 3.6e10) == pytest.approx(0.6952, abs=1e-4)
+
+
+@pytest.mark.parametrize("measured, model", [
+    (3.6e10, -3.6e10), (-3.6e10, 3.6e10), (0.0, -3.6e10), (-3.6e10, 0.0),
+    (float("nan"), -3.6e10), (None, -3.6e10), (-3.6e10, float("inf")),
+])
+def test_ratio_db_refuses_what_it_cannot_compare(measured, model):
+    with pytest.raises(ValueError):
+        phase_noise.ratio_db(measured, model)
+
+
+def test_needed_density_meets_the_limit():
+    # the tank alone is -120.54 dBc/Hz (test above), so the tail term may
+    # take 10^-10.4 less that
+    path = phase_noise.tail_fm(300e-12, 160.0, -230e6)
+    result = tank_only(modulations={"tail_fm": path})
+    needed = phase_noise.needed_density(result, "tail_fm", 300e-12, -104.0)
+    check = tank_only(modulations={"tail_fm": phase_noise.tail_fm(needed, 160.0, -230e6)})
+    assert check.dbc == pytest.approx(-104.0, abs=1e-9)
+    allowed = 10 ** -10.4 - 10 ** (-120.54 / 10)
+    assert needed == pytest.approx(math.sqrt(allowed * 2) * 1e6 / (160.0 * 230e6), rel=1e-3)
+
+
+def test_needed_density_is_zero_when_the_rest_misses():
+    path = phase_noise.tail_fm(300e-12, 160.0, -230e6)
+    result = tank_only(currents={"pairs": 1e-9}, modulations={"tail_fm": path})
+    assert result.dbc > -104
+    assert phase_noise.needed_density(result, "tail_fm", 300e-12, -104.0) == 0.0
+
+
+@pytest.mark.parametrize("name, density", [("tail_fm", None), ("tail_fm", -1e-12),
+                                           ("tune", 300e-12)])
+def test_needed_density_refuses_garbled_input(name, density):
+    result = tank_only(modulations={"tail_fm": phase_noise.tail_fm(300e-12, 160.0, -230e6)})
+    with pytest.raises(ValueError):
+        phase_noise.needed_density(result, name, density, -104.0)
 
 
 # ------------------------------------------------------------------------------

@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------------
 
 * Included by the whole, calibration and current benches after the corner
-* header and the cell netlists. Parameters t_en, t_kick and cal_vvp are set
-* by the including deck.
+* header and the cell netlists. Parameters t_en, t_kick, t_sleep and t_back
+* are set by the including deck. en falls at t_sleep and rises again at
+* t_back, with a second kick.
 
 * ------------------------------------------------------------------------------
 * Supplies and inputs
@@ -17,14 +18,16 @@ vref   ref_s 0 pulse(0 {vddd} 3n 100p 100p 9.9n 20n)
 rref   ref_s ref_clk 50
 cref   ref_clk 0 5f
 
-ven    en_s 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vddd})
+ven    en_s 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vddd} {t_sleep} {vddd}
++      {t_sleep + 100p} 0 {t_back} 0 {t_back + 100p} {vddd})
 ren    en_s en 100
 cen    en 0 5f
 
 * The logic's copy of en starts at mid-rail, so that the RTL sees a falling
 * edge and clears, while the analog blocks find their sleep operating point
 * with en at 0. After 1.1 ns the two are the same.
-ven_rtl en_rtl 0 pwl(0 {vddd/2} 1n {vddd/2} 1.1n 0 {t_en} 0 {t_en + 100p} {vddd})
+ven_rtl en_rtl 0 pwl(0 {vddd/2} 1n {vddd/2} 1.1n 0 {t_en} 0 {t_en + 100p} {vddd}
++      {t_sleep} {vddd} {t_sleep + 100p} 0 {t_back} 0 {t_back + 100p} {vddd})
 
 * iref settles before en, as the port table requires
 iiref  0 iref_s pwl(0 0 {t_en - 10n} 0 {t_en - 9n} 50u)
@@ -38,6 +41,7 @@ clf    vtune 0 10p
 
 * 1 mV differential kick at enable: 0.9 fC into the tank
 ikick  xdut.tank_n xdut.tank_p pulse(0 18u {t_kick} 10p 10p 40p 1)
+ikick2 xdut.tank_n xdut.tank_p pulse(0 18u {t_back} 10p 10p 40p 1)
 
 * ------------------------------------------------------------------------------
 * Macro and loads

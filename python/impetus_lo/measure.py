@@ -54,6 +54,23 @@ def frequency(time, value, start, stop, level=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(time, value, start, stop):
+    """Frequency from start to stop, and over its first and second halves.
+
+    The halves show whether the span is settled.
+    """
+    if not (math.isfinite(start) and math.isfinite(stop)):
+        raise MeasureError("window must be finite")
+    time, value = _waveform(time, value)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("window %.4g to %.4g s lies outside the waveform"
+                           % (start, stop))
+    middle = (start + stop) / 2
+    return (frequency(time, value, start, stop),
+            frequency(time, value, start, middle),
+            frequency(time, value, middle, stop))
+
+
 # ------------------------------------------------------------------------------
 # Envelope and start-up
 # ------------------------------------------------------------------------------
@@ -72,17 +89,22 @@ def envelope(time, value, span):
 
 
 def startup_time(time, value, start, final_start, final_stop, span,
-                 fraction=0.9):
+                 fraction=0.9, final=None):
     """Time from start until the envelope first reaches fraction of final.
 
-    The final value is the mean envelope between final_start and final_stop.
+    The final value is the mean envelope between final_start and final_stop,
+    or final where it is given (a settled swing from another run), and then
+    the window is not used.
     """
     time, value = _waveform(time, value)
-    if not start < final_start < final_stop <= time[-1]:
-        raise MeasureError("start, final window and waveform do not fit")
     peak = envelope(time, value, span)
-    window = (time >= final_start) & (time <= final_stop)
-    final = peak[window].mean()
+    if final is None:
+        if not start < final_start < final_stop <= time[-1]:
+            raise MeasureError("start, final window and waveform do not fit")
+        window = (time >= final_start) & (time <= final_stop)
+        final = peak[window].mean()
+    elif not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the waveform")
     if final <= 0:
         raise MeasureError("no oscillation in the final window")
     reached = np.nonzero((time >= start) & (peak >= fraction * final))[0]

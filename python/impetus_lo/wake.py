@@ -55,12 +55,16 @@ def resonance(code, name):
     return figures["fres"]
 
 
-def wake_deck(title, t_en, t_stop, saves, control, step=2.8e-12, klu=False):
+def wake_deck(title, t_en, t_stop, saves, control, step=2.8e-12, klu=False,
+              sleep=None):
     """Transient of the whole macro with lo_cal in d_cosim.
 
     The default step is a sixtieth of a 6 GHz period with trap, so that the
-    integration does not slow the oscillation.
+    integration does not slow the oscillation. sleep, a pair of times, takes
+    en low at the first and high again at the second; by default both lie
+    beyond the run.
     """
+    t_sleep, t_back = sleep if sleep else (1.0, 1.1)
     vvp = os.path.join(ROOT, "build", "rtl", "lo_cal.vvp")
     if not os.path.isfile(vvp):
         raise spice.SimulationError("missing %s: run make rtl" % vvp)
@@ -68,7 +72,7 @@ def wake_deck(title, t_en, t_stop, saves, control, step=2.8e-12, klu=False):
         "* " + title,
         spice.corner_header(rf=False),
         ".include %s/spice/impetus_lo.spice" % ROOT,
-        ".param t_en=%g t_kick=%g" % (t_en, t_en),
+        ".param t_en=%g t_kick=%g t_sleep=%g t_back=%g" % (t_en, t_en, t_sleep, t_back),
         '.model lo_cal_cosim d_cosim simulation="ivlng" sim_args=["%s"]' % vvp,
         ".include %s/benches/circuit/wake.cir" % ROOT,
         ".option method=trap" + (" klu" if klu else ""),

@@ -20,6 +20,7 @@ module tb_lo_cal;
     localparam real STARTUP_NS    = 15.0;
     localparam real QUIET_NS      = 3000.0;
     localparam real RAMP_NS       = 1000.0;
+    localparam real PULSE_NS      = 10.0;
     localparam real VCO_TOP_HZ    = 6.4e9;
     localparam int  QUIET_EDGES   = 1500;
     localparam int  WINDOWS       = 4;
@@ -218,6 +219,12 @@ module tb_lo_cal;
         if (watching) ref_toggles += $countones(ref_registers ^ ref_last);
         ref_last = ref_registers;
     end
+
+    // Gated divided clock, which drives every clock pin of its domain
+    int gated_toggles = 0;
+
+    always @(dut.div_gated)
+        if (watching) gated_toggles++;
 
     always @(posedge dut.window)
         if (en === 1'b1) window_rises++;
@@ -554,6 +561,60 @@ module tb_lo_cal;
               && (!vco_up || top_mhz > 1.0e-6 * VCO_TOP_HZ / 8.0 - 1.0), what);
     endtask
 
+    // Gated divided clock after done on one table, with vtune moving the VCO
+    // up, then a short sleep after which the gate must open for a whole search
+    task automatic gated_case(input string root, input string path, input real phase_ns);
+        string name;
+        string reason;
+        string what;
+        bit    ok;
+        bit    steady;
+        bit    again_right;
+        real   start_ns;
+        real   done_ns;
+        real   again_ns;
+        real   top_mhz;
+        int    toggles;
+        int    edges_after;
+
+        name = base_name(path);
+        vco.load({root, "/", path}, ok, reason);
+        if (!ok) begin
+            check(1'b0, {"gated clock ", name, ": ", reason});
+            return;
+        end
+
+        sleep();
+        wake(phase_ns, STARTUP_NS, start_ns);
+        wait_done(start_ns, done_ns);
+        #0.001;
+        gated_toggles = 0;
+        quiet_edges   = 0;
+        least_ns      = 0.0;
+        watching      = done === 1'b1;
+        tune_up(QUIET_NS);
+        watching = 1'b0;
+        @(negedge table_clk);
+        tuned       = 1'b0;
+        toggles     = gated_toggles;
+        edges_after = quiet_edges;
+        top_mhz     = (least_ns > 0.0) ? 1.0e3 / least_ns : 0.0;
+
+        en = 1'b0;
+        #(PULSE_NS);
+        wake_now(start_ns);
+        wait_done(start_ns, again_ns);
+        hold_after(steady);
+        again_right = again_ns > 0.0 && again_ns <= DONE_MAX_NS && code_right(code) && steady
+                      && windows_seen == WINDOWS && count_misses == 0 && window_moves == 0;
+
+        $sformat(what, "gated clock %s: en %0.1f ns after ref_clk, %0d toggles of the gated divided clock in %0.0f ns after done over %0d divided-clock edges up to %0.1f MHz, then after a %0.0f ns sleep code %0d against %s, done %0.1f ns, %0d windows",
+                 name, phase_ns, toggles, QUIET_NS, edges_after, top_mhz, PULSE_NS, code,
+                 expectation(), again_ns, windows_seen);
+        check(done_ns > 0.0 && edges_after >= QUIET_EDGES && toggles == 0
+              && top_mhz > 1.0e-6 * VCO_TOP_HZ / 8.0 - 1.0 && again_right, what);
+    endtask
+
     // en swept across the reference period in fine steps
     task automatic sweep_case();
         real   done_ns;
@@ -622,6 +683,11 @@ module tb_lo_cal;
             $fclose(fd);
             check(tables > 0, $sformatf("tables: %0d listed in %s", tables, list));
         end
+
+        // Gated clock on the model tables of the three corners
+        gated_case(root, "tests/cases/model_table_tt.txt",   4.7);
+        gated_case(root, "tests/cases/model_table_slow.txt", 9.3);
+        gated_case(root, "tests/cases/model_table_fast.txt", 16.1);
 
         // Sequences on the typical table
         vco.load({root, "/tests/cases/logic_table_typical.txt"}, ok, reason);

@@ -21,9 +21,9 @@ the swing-averaged capacitance and the Groszkowski shift:
 
     K_tail = dV/dI_tail * df/dV
 
-Both slopes are taken between two steady states, each at its own tail current
-and its own swing, because a noise current at 1 MHz moves the oscillator
-slowly from one such state to the next. The frequency's slope at a fixed tail
+Both slopes are fitted over steady states, each at its own tail current and
+its own swing, because a noise current at 1 MHz moves the oscillator slowly
+from one such state to the next. The frequency's slope at a fixed tail
 current would describe a tank driven past its own swing, whose core current
 clips harder and whose Groszkowski shift grows, which no tail noise does.
 
@@ -87,54 +87,98 @@ def _finite(name, value):
     return value
 
 
-def _pair(name, values):
+def _series(name, values):
+    if values is None or isinstance(values, str):
+        raise ValueError("%s is missing" % name)
     values = [_finite(name, value) for value in values]
-    if len(values) != 2:
-        raise ValueError("%s needs exactly two values, not %d" % (name, len(values)))
+    if len(values) < 2:
+        raise ValueError("%s needs at least two values, not %d" % (name, len(values)))
     return values
 
 
+def _line(name, x, y):
+    x = _series(name + " abscissa", x)
+    y = _series(name, y)
+    if len(x) != len(y):
+        raise ValueError("%s has %d values for %d abscissae" % (name, len(y), len(x)))
+    mean_x = sum(x) / len(x)
+    mean_y = sum(y) / len(y)
+    spread = sum((value - mean_x) ** 2 for value in x)
+    if spread == 0:
+        raise ValueError("%s is taken at one abscissa only" % name)
+    gradient = sum((u - mean_x) * (v - mean_y) for u, v in zip(x, y)) / spread
+    return gradient, mean_y - gradient * mean_x
+
+
 def slope(name, x, y):
-    """Slope of y over x between two points."""
-    x0, x1 = _pair(name + " abscissa", x)
-    y0, y1 = _pair(name, y)
-    if x1 == x0:
-        raise ValueError("%s is taken at one abscissa twice" % name)
-    return (y1 - y0) / (x1 - x0)
+    """Least-squares slope of y over x, two points or more."""
+    return _line(name, x, y)[0]
+
+
+def fit_slope(x, y):
+    """Least-squares slope of y over x."""
+    return slope("fitted values", x, y)
+
+
+def ratio_db(measured, model):
+    """Ratio of two sensitivities of one sign, in dB of their squares."""
+    measured = _finite("measured sensitivity", measured)
+    model = _finite("model sensitivity", model)
+    if measured == 0 or model == 0:
+        raise ValueError("a sensitivity of zero has no ratio in dB")
+    if (measured > 0) != (model > 0):
+        raise ValueError("the sensitivities have opposite signs (%g and %g)"
+                         % (measured, model))
+    return 20 * math.log10(measured / model)
 
 
 def steady_state(amplitudes, conductances, frequencies):
     """Swing where the net conductance is zero, and the frequency there.
 
-    The two driven trials bracket or lie near the swing, so both are
-    interpolated linearly.
+    The driven trials bracket or lie near the swing, so the conductance and
+    the frequency are each fitted by a straight line over the amplitude.
     """
-    by_swing = slope("net conductance", amplitudes, conductances)
+    by_swing, at_zero = _line("net conductance", amplitudes, conductances)
     if by_swing <= 0:
         raise ValueError("the net conductance does not rise with the swing, "
                          "so no swing is stable there")
-    swing = amplitudes[0] - conductances[0] / by_swing
-    frequency = frequencies[0] + slope("frequency", amplitudes, frequencies) \
-        * (swing - amplitudes[0])
-    return swing, frequency
+    swing = -at_zero / by_swing
+    gradient, intercept = _line("frequency", amplitudes, frequencies)
+    return swing, intercept + gradient * swing
+
+
+def tail_sweep(tails, trials):
+    """Swing per ampere of tail current and frequency per volt of swing.
+
+    tails holds the tail current of each level and trials, for each level,
+    the (amplitudes, net conductances, frequencies) of its driven trials.
+    The steady state of every level is found first, and both slopes are
+    fitted over the levels.
+    """
+    tails = _series("tail current", tails)
+    if trials is None or len(trials) != len(tails):
+        raise ValueError("trials must hold one set for each of %d tail currents"
+                         % len(tails))
+    states = [steady_state(*level) for level in trials]
+    swings = [state[0] for state in states]
+    swing_slope = slope("swing", tails, swings)
+    if swing_slope == 0:
+        raise ValueError("the swing does not move with the tail current")
+    frequency_slope = slope("frequency", tails, [state[1] for state in states])
+    return swing_slope, frequency_slope / swing_slope
 
 
 def tail_slopes(amplitudes, plain, raised, tail_step):
-    """Swing per ampere of tail current and frequency per volt of swing.
+    """tail_sweep at two levels driven at the same amplitudes.
 
-    plain and raised are pairs of (net conductance, frequency) lists at the
-    same two drive amplitudes, at the tail current and at the tail current
-    raised by tail_step.
+    plain and raised are pairs of (net conductance, frequency) lists, at the
+    tail current and at the tail current raised by tail_step.
     """
     tail_step = _finite("tail step", tail_step)
     if tail_step == 0:
         raise ValueError("the tail step is zero")
-    swing_0, frequency_0 = steady_state(amplitudes, *plain)
-    swing_1, frequency_1 = steady_state(amplitudes, *raised)
-    if swing_1 == swing_0:
-        raise ValueError("the swing does not move with the tail current")
-    return ((swing_1 - swing_0) / tail_step,
-            (frequency_1 - frequency_0) / (swing_1 - swing_0))
+    return tail_sweep([0.0, tail_step], [(amplitudes,) + tuple(plain),
+                                         (amplitudes,) + tuple(raised)])
 
 
 def tail_fm(density, swing_slope, frequency_slope):
@@ -144,6 +188,26 @@ def tail_fm(density, swing_slope, frequency_slope):
     frequency_slope = _finite("frequency sensitivity", frequency_slope)
     return TailFM(density, swing_slope * frequency_slope, swing_slope,
                   frequency_slope)
+
+
+def needed_density(result, name, density, limit_dbc):
+    """Density of a source at which the estimate just meets limit_dbc.
+
+    density is the source's density in result. Its term goes with the
+    density squared and every other term is held. Zero means that the
+    other terms alone exceed the limit.
+    """
+    density = _density(name, _finite(name, density))
+    if name not in result.terms:
+        raise ValueError("no term %s in the estimate" % name)
+    term = result.terms[name]
+    if not term > 0:
+        raise ValueError("the term %s is zero, so its density is unknown" % name)
+    limit = 10 ** (_finite("limit", limit_dbc) / 10)
+    others = sum(value for key, value in result.terms.items() if key != name)
+    if others >= limit:
+        return 0.0
+    return density * math.sqrt((limit - others) / term)
 
 
 def fm_term(density, sensitivity, offset):

@@ -9,7 +9,10 @@ a PMOS pair on one tank. Because both gate drops and the tail do not fit 1.08 V
 at the slow corner, the PMOS pair is AC-coupled and biased from the sensed tank
 common mode less a shift that follows the PMOS threshold, so it needs only its
 saturation voltage at every corner. The tail's reference transistor works under
-a replica of the pair, at the tail's own drain voltage.
+a replica of the pair, at the tail's own drain voltage, and the tail takes its
+gate from that reference through a 3.7 kHz low-pass (tail_filter), so the
+noise of the reference chain does not reach the tail. A boost from iref and a
+wide switch charge the filter at wake.
 
 vco_core, cap_bank and varactor are drawn in Magic, each by one Tcl script, and
 every macro bench simulates them from their extracted netlists. The other blocks
@@ -25,7 +28,8 @@ Names in brackets are leaf cells (one xschem schematic each under cells/). The
 levels above them are hand-written SPICE in spice/, the logic is rtl/lo_cal.sv.
 
 ```
- iref ──► [tail_bias] ──► VCO tail gate, CML bias currents, nref
+ iref ──► [tail_bias] ──► nbias ──► [tail_filter] ──► VCO tail gate ngate
+                     └──► CML bias currents, nref    (R 3.2 Mohm, 13.5 pF, boost at wake)
                               │
  vtune ─► [tune_hold] ─► [varactor] ─┐
                                      ├─ tank_p/tank_n ─► [lo_buffer] ─► lo_p/lo_n (40 fF each)

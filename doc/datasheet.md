@@ -10,7 +10,9 @@ reference with the varactor held at mid-supply, raises done and hands the
 varactor to the radio's loop filter, all within 1.5 us of enable.
 
 The VCO is a complementary cross-coupled core on a 1.0 nH tank. The NMOS pair is
-DC-coupled over a 3.0 mA tail. The PMOS pair is AC-coupled and biased from the
+DC-coupled over a 3.0 mA tail, whose gate is fed from the reference diode
+through a 3.7 kHz low-pass, so the reference chain's noise does not reach the
+tail. The PMOS pair is AC-coupled and biased from the
 sensed tank common mode less a shift that follows the PMOS threshold, so it
 needs only its saturation voltage at 1.08 V and -40 C. A binary-weighted MIM
 bank sets the band in steps of about 80 MHz, and an accumulation-mode MOS
@@ -30,7 +32,8 @@ Names in brackets are leaf cells, each one xschem schematic under cells/. The
 levels above them are SPICE subcircuits in spice/.
 
 ```
- iref ──► [tail_bias] ──► VCO tail gate, CML bias currents, nref
+ iref ──► [tail_bias] ──► nbias ──► [tail_filter] ──► VCO tail gate ngate
+                     └──► CML bias currents, nref    (R 3.2 Mohm, 13.5 pF, boost at wake)
                               │
  vtune ─► [tune_hold] ─► [varactor] ─┐
                                      ├─ tank_p/tank_n ─► [lo_buffer] ─► lo_p/lo_n (40 fF each)
@@ -100,10 +103,18 @@ one is opened, so the bank never passes through a lower code. done stays low
 while the divided clock does not run.
 
 The reference timer counts its windows and stops in the fourth window's guard
-period, so no fifth window opens. Once the search has finished, the
-divided-clock domain holds its counter in its restart state and every other
-register as it is. After done no register of lo_cal toggles, and only the clock
-pins of the divided-clock domain follow VCO / 8 (DR-28).
+period, so no fifth window opens. Once the search has finished, the kit's latch
+clock gate (sg13g2_lgcp_1) stops the clock of every register of the
+divided-clock domain, and en opens it again. After done no register and no
+clock pin of that domain toggles (DR-28, DR-40).
+
+The divider chain (lo_buffer, div_cml, cml2cmos and two div_tspc) keeps running
+after done, because it gives div8 to the loop that follows. At 5.3 GHz, tt,
+1.2 V and 27 C it draws 4.67 mA, 4.42 mA from vdd (lo_buffer, div_cml and the
+input stage of cml2cmos) and 0.25 mA from vddd (cml2cmos output and both
+div_tspc), tail_bias not included (a scratch run of the chain bench's tt deck
+with the tank stand-in at 5.3 GHz and 0.5 V, supply currents averaged over eight
+div8 periods).
 
 ## 4 Operating conditions
 
@@ -309,11 +320,11 @@ and rejects each, so it ends on code 8. done rises 1.454 us after en, and the
 final frequency of 5.285 GHz lies 0.16 band steps from 5.3 GHz. After done the
 analog blocks and the code drivers draw 8.93 mA, against 8.96 mA while
 counting, because tune_hold's divider is off once vtune is handed over. lo_cal
-itself, as kit cells, draws 0.714 mA after done against 0.787 mA while counting
-(`make after-done`, scratch run at tt on commit d5e958b, and the current bench).
-No register toggles after done, so what remains is the divided clock on the
-clock pins of its domain, about 16 fJ a flop and cycle at 661 MHz. Gating that
-clock at done would save it, and is not built. The
+itself, as kit cells with a clock tree of sg13g2_buf_8 in place of the flow's,
+draws 0.038 mA after done against 1.847 mA while counting (`make after-done` and
+the current bench, scratch runs at tt of the tree before the sign-off run),
+because the clock gate stops the divided clock at done. The figure before the
+gate was 0.714 mA after done, on a netlist without a clock tree. The
 bench runs trap at 4 ps with KLU, which gave the same code sequence and done time
 as 2.8 ps (doc/notes/calibration-step.md).
 
@@ -331,7 +342,10 @@ ref_clk period, the order of bank changes and each window's count against an
 edge count of its own. Three cases watch every register of both domains for
 3 us after done, one of them with the divided clock raised to 800 MHz as when
 vtune moves the VCO up, and count the windows of the whole search. No register
-toggles and four windows open. No case fails, and the reset test finds no
+toggles and four windows open. Three more cases count the toggles of the gated
+divided clock for 3 us after done on the model tables of the three corners, with
+the divided clock raised to 800 MHz, and then restart the search after a 10 ns
+sleep. The clock does not toggle. No case fails, and the reset test finds no
 unknown output after reset.
 
 lo_cal passes the kit's OpenROAD flow (flow/run_flow.sh) with no routing

@@ -108,3 +108,58 @@ swing at slow, 85 C from 410.2 to 412.5 mV and at ff, 1.08 V, 85 C from
 5.6 GHz into 40 fF and div_cml rather than by its tail. The mirror was left at
 46 fingers, and both crossings stand in signoff/pending. A mend needs a lower
 load resistance with more tail current, or a wider pair.
+
+## 9 Crossings mended with a replica gate bias and 500 ohm loads
+
+At 85 C with bcs passives the pair was limited from two sides. The gate bias
+was a fixed 0.95 of vdd. At ff the threshold is about 0.1 V lower, so with the
+output common mode near 0.7 V the drains fell below the gate less a threshold
+over much of each cycle and the pair worked in triode. More tail current only
+lowered the common mode further, and a 12 um M9 (ib_buf 50 % larger) took
+ff_hot_low from 391.5 down to 383.7 mV. At ss the tail sits in triode near
+0.13 V, and the pair, at about 110 uA per um, is velocity saturated, so its gm
+hardly grows with current. The swing is then gm times a load that is 9 % low
+with bcs passives. The output pole that had set the 346 ohm load was not the
+limit.
+
+The loads were raised to 500 ohm (rppd, l = 3.6 um), and vb now comes from a
+replica of the pair. A 4.2 kohm rppd from the top switch feeds a 0.4 um
+diode-connected copy of the pair (M8, 1/25 of M1) over 2.7 kohm, so vb is the
+pair's own Vgs plus about 0.1 V and follows its threshold, not vdd. A clamp
+(M9) pulls vb to vss in sleep, because the replica alone would leave it near a
+threshold. The tail mirror and tail_bias are unchanged.
+
+The attempts below were run on scratch copies of the buffer testbench with the
+cell changed, in ngspice with the kit's corner libraries (swing_mv at 85 C).
+
+| Attempt | ss_bcs | ff_hot_low | slow |
+|---|---|---|---|
+| Cell of Section 7 | 395.3 | 391.5 | 410.2 |
+| ib_buf 50 % larger (M9 12 um) | 414.0 | 383.7 | 422.9 |
+| vb at 0.85 vdd | 385.0 | 418.5 | 406.8 |
+| Replica vb, 346 ohm loads | 390.6 | 421.3 | 409.0 |
+| Replica vb, 346 ohm loads, ib_buf 50 % larger | 409.0 | 435.2 | 427.1 |
+| Replica vb, 500 ohm loads (kept) | 448.1 | 444.5 | 440.4 |
+
+The kept cell gives the figures below (`signoff sim signoff/impetus_lo.toml
+buffer --corner CORNER` and `signoff sim crossings/impetus_lo_crossings.toml
+buffer --corner CROSSING --samples 0`). The figures before are those of
+doc/crossings.md, which scratch runs of the old cell reproduce, and at tt they
+come from such a scratch run.
+
+| Corner or crossing | -40 C before | -40 C after | 85 C before | 85 C after |
+|---|---|---|---|---|
+| slow (and ss_hot_low) | 489.3 | 512.9 | 410.2 | 440.4 |
+| ss_bcs | 473.6 | 527.2 | 395.3 | 448.1 |
+| ff_hot_low | 452.8 | 510.4 | 391.5 | 444.5 |
+| tt | 476.3 | 538.4 | 416.4 | 469.7 |
+| fast | 460.0 | 555.8 | 401.0 | 483.6 |
+
+The buffer draws 2.44 mA at tt and 27 C against 2.41 mA before (scratch runs),
+because the replica draws about the 45 uA of the old divider. The other
+crossings at 85 C give 483.6 mV (ff_cold_high), 458.6 mV (ff_wcs), 475.3 mV
+(tt_bcs) and 457.2 mV (tt_wcs). The output common mode falls to 0.53 to 0.76 V,
+which div_cml does not see through its coupling capacitors. At 6.6 GHz the
+swing into div_cml rose at every corner tried (slow, 85 C from 380.1 to 399.1
+mV, fast, 85 C from 383.1 to 454.3 mV), and the prescaler, divider and chain
+testbenches still divide by 2, 4 and 8 at tt, slow and fast.

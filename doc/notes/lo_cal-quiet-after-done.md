@@ -26,7 +26,9 @@ divided-clock domain the restart pulse of the counter (formerly window_open)
 is held high once finished is set. The counter then sits in its restart state
 with every bit constant, and the count stays two gate levels deep because
 finished only joins the input of the restart flop. The windows, the guard
-period, the code order and the reset are unchanged.
+period, the code order and the reset are unchanged. The divided clock itself
+still ran after done until it was gated (lo_cal-clock-gate.md), which replaced
+the restart hold.
 
 ## 4 Result
 
