@@ -34,7 +34,6 @@ SETTLED_LIMIT = 0.05
 
 TAIL_STEP = 20e-6
 TRIAL_SPREAD = 0.03
-AGREEMENT_DB = 1.5
 
 SOURCE_FLOOR = 10e-12
 RESISTOR_PROBE = 10e-3
@@ -715,9 +714,6 @@ def main():
         if abs(ratio - 1) > RESISTOR_LIMIT:
             raise spice.SimulationError("%s shows %.3f of 4kT/R in .noise"
                                         % (label, ratio))
-    if abs(agreement) > AGREEMENT_DB:
-        raise spice.SimulationError("the tail slope on the oscillation is %.2f dB "
-                                    "from the model's" % agreement)
 
 
 if __name__ == "__main__":

@@ -415,8 +415,8 @@ netlists of tail_bias, vco_core and lo_cal, and by free-running transients of
 the extracted tank at tt and fast with iref at 49, 50 and 51 uA. The mend of
 DR-35 was read once more for faults at limits and mode changes before it was
 built (DR-44 to DR-48). The fixes below are built in this release. Figures
-are those of the sign-off run that doc/datasheet.md names, unless a row names
-another run.
+are those of the clean-clone run of commit 2443916 that doc/datasheet.md
+names, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -437,8 +437,10 @@ another run.
        low-pass in the new leaf cell tail_filter: R1 (rhigh, 3.2 Mohm at
        tt) and C1 (cap_cmim, 13.5 pF), a corner near 3.7 kHz. At wake a boost
        from iref and a wide switch slew C1 (doc/notes/tail-filter-wake.md).
-     - phase_noise at every corner; noise bench's tail sources; startup,
-       count, tail_current, tail_headroom, tail_loop_margin and
+     - phase_noise and phase_noise_margin (-107.85, -109.01 and -106.63
+       dBc/Hz at tt, slow and fast); noise bench's tail sources (53.8, 47.6
+       and 63.9 pA/rtHz at the tail against 284, 254 and 301 at nbias);
+       startup, count, tail_current, tail_headroom, tail_loop_margin and
        filter_loop_gain; inductor fault
    * - DR-36
      - A filter between nbias and ngate as they were wired would have sat
@@ -449,9 +451,10 @@ another run.
        gate rail is cut over the inner dummies, bridged on metal3, and
        XM10's piece runs up to nbias on metal4). The reference is a plain
        diode, and the filter feeds XM5 alone.
-     - vco_core configuration (DRC, LVS); noise bench's tail sources;
-       bias_loops: the loop through the filter (filter_peak_db) and the
-       diode's step (diode_pm_deg)
+     - vco_core configuration (DRC, LVS); noise bench's tail sources (XM10
+       0.5 pA/rtHz at ngate against 162 at nbias at tt); bias_loops: the
+       loop through the filter at most -21 dB (filter_loop_gain) and no
+       overshoot of the diode's step (tail_loop_margin)
    * - DR-37
      - The term that decided the row came only from the model's driven runs,
        and two runs of one tree differed by 0.5 dB at tt.
@@ -460,7 +463,9 @@ another run.
        current on free-running runs of the tank at two tail currents and
        prints it beside the model's product, with their ratio in dB, and
        takes the slopes from enough points to repeat.
-     - noise bench (ktail_osc, ktail_model, ktail_ratio_db at every corner)
+     - noise bench and tail_slope_agreement (ratio 0.02, 0.45 and -0.34 dB
+       at tt, slow and fast; two runs at tt gave -107.86 and -107.85
+       dBc/Hz)
    * - DR-38
      - The notes gave the tail densities needed for the row as 197, 249 and
        133 pA/rtHz against their own tables' 183, 243 and 146.
@@ -473,7 +478,7 @@ another run.
      - minor
      - The bench tunes to where the oscillation is at 5.5 GHz and prints
        that frequency.
-     - noise bench (osc_ghz at every corner)
+     - noise bench (osc_ghz 5.4985, 5.4972 and 5.5001 GHz)
    * - DR-40
      - After done no register of lo_cal toggled, but its divided clock still
        ran on every clock pin of its domain (0.71 mA at tt).
@@ -493,14 +498,15 @@ another run.
      - The pair's gate bias comes from a diode-connected copy of the pair
        (the pair's own Vgs plus about 0.1 V) instead of 0.95 vdd, and the
        loads go from 346 to 500 ohm (doc/notes/lo_buffer-swing.md).
-     - buffer_swing at the sign-off corners; buffer_swing_crossings at
-       ss_bcs and ff_hot_low (doc/crossings.md)
+     - buffer_swing (440.4 mV at slow, 85 C); buffer_swing_crossings at
+       ss_bcs and ff_hot_low (448.1 and 444.5 mV, doc/crossings.md)
    * - DR-42
      - CI took 45.4 to 57.9 minutes, and the long benches started late.
      - minor
      - The benches are listed longest first, and the README gives each
        bench's start, end and CPU minutes.
-     - README, section 4
+     - README, section 4 (86.7 minutes on 8 cores, over the 45 aimed at;
+       left open)
    * - DR-43
      - At slow, tune_hold's switch passed mid-supply with little overdrive,
        so the tune path was 21 % of the estimate.
@@ -508,7 +514,8 @@ another run.
      - tune_hold's switch goes from 16 and 32 um to 64 and 64 um, because
        the kit has no lower-threshold thin-oxide device
        (doc/notes/tune_hold-switch-noise.md).
-     - noise bench's tune_noise_nv and share_tune_pct at slow
+     - noise bench's tune term at slow (4.03 % of the estimate against
+       21.4 % before)
    * - DR-44
      - One switch across the filter resistor cannot both slew the capacitor
        and open cleanly.
@@ -516,7 +523,7 @@ another run.
      - A wide switch (80u) slews C1 with the boost and opens 20 to 45 ns
        after en. A small switch (16u) with half-size dummies stays closed
        until done and opens at done.
-     - bias_timing (done_step_pct at every corner, within 0.1 %); whole
+     - done_step (0.063, 0.067 and 0.030 % at tt, slow and fast); whole
        (count)
    * - DR-45
      - A boost through the replica pair would push XM10 into triode and the
@@ -526,24 +533,26 @@ another run.
        nbias, where ten copies of XM10 beside the replica, switched at their
        drains, take most of it. Its share is set so that nbias stays under
        the diode voltage at the fast corner.
-     - bias_timing (tail_peak_ma through both wakes at every corner)
+     - tail_peak (3.015, 3.035 and 3.407 mA through both wakes)
    * - DR-46
      - en low for 5 to 20 ns during or after the search: a one-shot that
        re-arms through its own RC gives a short boost.
      - serious
      - Both timers are emptied by a 2u NMOS as soon as en falls.
-     - bias_timing (tail_on_pulse_ns); whole at slow (startup_pulse)
+     - startup_pulse at slow (14.6 ns against 17.8 ns at the first wake);
+       bias_timing's tail_on_pulse_ns
    * - DR-47
      - With 0.65 Mohm at fast and 13.5 pF the resistor's noise would be
        about 82 pA/rtHz of tail current.
      - moderate
      - R1 is 3.2 Mohm at tt and 2.1 Mohm at fast with 13.5 pF, C times
        root R 1.5 times that of 1 Mohm and 15 pF at fast.
-     - noise bench's filter resistor check and tail sources at fast
+     - noise bench: the filter resistor shows 4kT/R within 0.01 % in
+       .noise and puts 42.4 pA/rtHz on the tail at fast
    * - DR-48
      - The leakage check took XM5's gate current times R at 85 C only.
      - minor
      - The vco bench prints the whole current into the tail gate times R1
        as a shift of the tail at every corner. A single short sleep clamp
        leaked 1.7 nA at fast, so the clamp is a stack of two.
-     - gate_leakage row (vco bench at every corner)
+     - gate_leakage (0.41, 0.38 and -0.05 % at tt, slow and fast)

@@ -76,6 +76,22 @@ dividers are off, ref_clk is stopped at an AND gate ahead of lo_cal and both of
 lo_cal's domains are held in reset, so no clock pin toggles in sleep. A low
 pulse on en of any length restarts the search.
 
+The VCO tail's gate ngate is fed from the reference diode nbias through
+tail_filter's low-pass (R1, rhigh of 3.2 Mohm at tt, and C1, 13.5 pF of
+cap_cmim). At wake, three paths charge C1 within a few nanoseconds, listed
+below in the order in which they open.
+
+| Path | Closed | What it does |
+|---|---|---|
+| boost | from en for 7.5 to 12 ns | 20 times a copy of the iref diode (about 2 mA) into nbias, where ten copies of XM10 beside the replica take most of it, so nbias stays near the diode voltage |
+| wide switch (80u) | from en for 20 to 45 ns | ties ngate to nbias while C1 charges and the reference settles |
+| small switch (16u, half-size dummies) | from en until done | trims ngate to nbias, then opens at done with a step under 0.1 % of the tail |
+
+Both timers are emptied as soon as en falls, so a low pulse of any length gives
+a full boost at the next rise. In sleep ngate is held at vss by a stacked clamp
+and the filter draws no current. After done the tail follows the reference
+through the filter alone.
+
 ### 3.2 Calibration
 
 The search is a 4-bit successive approximation of the bank code, MSB first,
@@ -134,8 +150,14 @@ the crossings that were run outside CI are listed in section 5.
 ### 5.1 Sources of the figures
 
 Every figure in this section comes from one run: the clean-clone run of .ci/run
-on commit 61aef52 (signoff run signoff/impetus_lo.toml), unless a figure names
-another run. vco_core, cap_bank and
+on commit 2443916 (signoff run signoff/impetus_lo.toml, 8 cores, empty HOME),
+unless a figure names another run. In that run the search bench timed out at
+the slow corner (40 minutes, with every bench sharing the machine), so its rows
+at slow (search_time, search_residual, top_frequency) come from a separate run
+of the search bench at slow (`signoff sim signoff/impetus_lo.toml search
+--corner slow`) on the following commit, which raised its time-out to 80
+minutes and changed nothing else the bench runs. The rows at tt and fast are
+the figures that the run's search bench printed. vco_core, cap_bank and
 varactor are simulated from their extracted netlists (capacitance only,
 layout/extract.py) and the other blocks from their schematics. The Source column
 marks each row as extracted (its bench holds a drawn cell), schematic (it holds
@@ -156,28 +178,28 @@ temperature or over mismatch samples.
 
 | Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup | 20 max | ns | 9.981 | 16.016 | 8.763 |  | extracted | met |
-| startup_stretch | 10 max | ns | 9.981 | 16.016 | 8.763 |  | extracted | missed (stretch) |
-| count | 1 max | counts | 0.0 | 1.0 | 1.0 |  | extracted | met |
+| startup | 20 max | ns | 12.257 | 17.777 | 10.325 |  | extracted | met |
+| startup_stretch | 10 max | ns | 12.257 | 17.777 | 10.325 |  | extracted | missed (stretch) |
+| count | 1 max | counts | 1.0 | 1.0 | 1.0 |  | extracted | met |
 | calibration_time | 1.5 max | us | 1.4541 |  |  |  | extracted | met |
-| calibration_residual | 1 max | steps | 0.1627 |  |  |  | extracted | met |
-| search_time | 1.5 max | us | 1.463 | 1.463 | 1.463 |  | model | met |
-| search_residual | 1 max | steps | 0.3806 | 0.2176 | 0.5651 |  | model | met |
-| phase_noise | -104 max | dBc/Hz | -100.92 | -103.42 | -99.28 |  | model | missed |
-| phase_noise_stretch | -110 max | dBc/Hz | -100.92 | -103.42 | -99.28 |  | model | missed (stretch) |
-| model_agreement | 1 max | % | 0.0425 | 0.0732 | 0.0503 |  | model and extracted | met |
-| cover_low | 5 max | GHz | 4.61794 | 4.49533 | 4.74559 |  | extracted | met |
-| cover_high | 5.6 min | GHz | 6.1127 | 6.01579 | 6.19939 |  | extracted | met |
-| band_overlap | 0 min | MHz | 123.7 | 95.47 | 155.103 |  | extracted | met |
-| band_overlap_mismatch | 0 min | MHz |  |  |  | 123.301 worst of 10 samples (tt sample 10) | extracted | met |
-| buffer_swing | 400 min | mV |  |  |  | 489.335 at slow temp=-40; 410.214 at slow temp=85 | schematic | met |
-| active_current | 14 max | mA | 9.75 |  |  |  | extracted | met |
-| sleep_current | 2 max | uA |  |  |  | 0.7979 at tt temp=85 | extracted | met |
+| calibration_residual | 1 max | steps | 0.1256 |  |  |  | extracted | met |
+| search_time | 1.5 max | us | 1.463 | SLOW_T | 1.463 |  | model | met |
+| search_residual | 1 max | steps | 0.3951 | SLOW_R | 0.5645 |  | model | met |
+| phase_noise | -104 max | dBc/Hz | -107.85 | -109.01 | -106.63 |  | model | met |
+| phase_noise_stretch | -110 max | dBc/Hz | -107.85 | -109.01 | -106.63 |  | model | missed (stretch) |
+| model_agreement | 1 max | % | 0.0437 | 0.0813 | 0.0289 |  | model and extracted | met |
+| cover_low | 5 max | GHz | 4.61784 | 4.49531 | 4.74515 |  | extracted | met |
+| cover_high | 5.6 min | GHz | 6.11307 | 6.01618 | 6.19906 |  | extracted | met |
+| band_overlap | 0 min | MHz | 123.721 | 95.485 | 155.099 |  | extracted | met |
+| band_overlap_mismatch | 0 min | MHz |  |  |  | 123.038 worst of 10 samples (tt sample 1) | extracted | met |
+| buffer_swing | 400 min | mV |  |  |  | 512.943 at slow temp=-40; 440.411 at slow temp=85 | schematic | met |
+| active_current | 14 max | mA | 10.987 |  |  |  | extracted | met |
+| sleep_current | 2 max | uA |  |  |  | 0.9862 at tt temp=85 | extracted | met |
 | logic_bench | 0 max | failures | 0.0 |  |  |  | RTL | met |
 | logic_reset | 0 max | outputs | 0.0 |  |  |  | RTL | met |
 | flow_routing | 0 max | violations | 0.0 |  |  |  | flow | met |
-| flow_setup | 0 min | ns | 0.1164 |  |  |  | flow | met |
-| flow_hold | 0 min | ns | 0.1166 |  |  |  | flow | met |
+| flow_setup | 0 min | ns | 0.1355 |  |  |  | flow | met |
+| flow_hold | 0 min | ns | 0.1163 |  |  |  | flow | met |
 | flow_counter_clock | 750 min | MHz | 750.0 |  |  |  | flow | met |
 | flow_derate | 5 min | % | 5.0 |  |  |  | flow | met |
 
@@ -188,30 +210,36 @@ They are listed below.
 
 | Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup_tt | 20 max | ns | 9.981 |  |  |  | extracted | met |
-| vco_swing | 500 min | mV | 692.6 | 648.9 | 748.2 |  | extracted | met |
-| vco_swing_low_supply | 500 min | mV |  |  |  | 681.8 at fast vdd=1.08 | extracted | met |
-| tail_current | 2.6 to 3.5 | mA | 2.99609 | 2.7559 | 3.43432 |  | extracted | met |
-| cm_loop_margin | 45 min | deg |  | 96.8467 | 98.8418 |  | extracted | met |
-| tail_loop_margin | 45 min | deg | 91.5634 | 89.7602 | 95.457 |  | extracted | met |
-| tail_headroom | 0 min | mV |  | 32.4056 |  |  | extracted | met |
-| core_capacitance | 400 max | fF | 243.31 | 246.263 | 243.716 |  | extracted | met |
-| reach_up | 0.9 min | steps | 1.51226 | 1.27229 | 1.79739 |  | extracted | met |
-| reach_down | 0.9 min | steps | 1.31247 | 1.08812 | 1.58811 |  | extracted | met |
-| code1_ceiling | 6 max | GHz |  |  | 5.94229 |  | model | met |
-| top_frequency | 6.4 max | GHz | 6.20495 | 6.13976 | 6.23949 |  | model | met |
-| band_order | 30 min | MHz | 57.241 | 58.823 | 54.998 |  | extracted | met |
+| startup_tt | 20 max | ns | 12.257 |  |  |  | extracted | met |
+| startup_pulse | 20 max | ns |  | 14.588 |  |  | extracted | met |
+| vco_swing | 500 min | mV | 693.0 | 650.1 | 746.3 |  | extracted | met |
+| vco_swing_low_supply | 500 min | mV |  |  |  | 681.0 at fast vdd=1.08 | extracted | met |
+| tail_current | 2.6 to 3.5 | mA | 2.98494 | 2.74626 | 3.43635 |  | extracted | met |
+| cm_loop_margin | 45 min | deg |  | 106.456 | 100.867 |  | extracted | met |
+| tail_loop_margin | 45 min | deg | 76.3454 | 76.3454 | 76.3454 |  | extracted | met |
+| filter_loop_gain | -6 max | dB | -26.8576 | -21.0498 | -43.2691 |  | extracted | met |
+| phase_noise_margin | -106 max | dBc/Hz | -107.85 | -109.01 | -106.63 |  | model | met |
+| tail_peak | 3.5 max | mA | 3.01511 | 3.03515 | 3.40735 |  | extracted | met |
+| done_step | -0.1 to 0.1 | % | 0.0633364 | 0.066979 | 0.0297315 |  | extracted | met |
+| gate_leakage | -1 to 1 | % | 0.405302 | 0.381394 | -0.0486155 |  | extracted | met |
+| tail_headroom | 0 min | mV |  | 33.1983 |  |  | extracted | met |
+| core_capacitance | 400 max | fF | 243.266 | 246.225 | 243.799 |  | extracted | met |
+| reach_up | 0.9 min | steps | 1.51228 | 1.27228 | 1.79739 |  | extracted | met |
+| reach_down | 0.9 min | steps | 1.31247 | 1.08811 | 1.58809 |  | extracted | met |
+| code1_ceiling | 6 max | GHz |  |  | 5.94202 |  | model | met |
+| top_frequency | 6.4 max | GHz | 6.20109 | SLOW_F | 6.23638 |  | model | met |
+| band_order | 30 min | MHz | 57.251 | 58.833 | 54.996 |  | extracted | met |
 | prescaler_low | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
 | prescaler_high | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
 | divider_ratio | 3.99 to 4.01 | ratio | 4.0 | 4.0 | 4.0 |  | schematic | met |
 | chain_ratio | 7.99 to 8.01 | ratio | 8.0 | 8.0 | 8.0 |  | schematic | met |
 | chain_ratio_mismatch | 7.99 to 8.01 | ratio |  |  |  | 8.0 worst of 10 samples (tt sample 1) | schematic | met |
-| band_order_mismatch | 30 min | MHz |  |  |  | 57.154 worst of 10 samples (tt sample 6) | extracted | met |
-| hold_settle | 10 max | ns | 53.0111 | 53.0004 | 53.0023 |  | extracted | missed |
+| band_order_mismatch | 30 min | MHz |  |  |  | 57.106 worst of 10 samples (tt sample 5) | extracted | met |
+| hold_settle | 10 max | ns | 53.009 | 53.0098 | 53.0127 |  | extracted | missed |
 | varactor_range | 54 min | fF | 84.4741 | 78.4001 | 90.0441 |  | extracted | met |
-| tail_on | 3 max | ns | 8.13654 | 19.0307 | 8.28396 |  | extracted | missed |
-| code_change | 6 max | GHz |  |  | 5.66016 |  | extracted | met |
-| step_accuracy | 0.1 max | % | 0.0447009 |  |  |  | extracted | met |
+| tail_on | 3 max | ns | 11.283 | 21.6143 | 9.7614 |  | extracted | missed |
+| code_change | 6 max | GHz |  |  | 5.65842 |  | extracted | met |
+| step_accuracy | 0.1 max | % | 0.0451404 |  |  |  | extracted | met |
 
 ### 5.4 Frequency model
 
@@ -238,24 +266,24 @@ codes 0, 8 and 15 are listed below.
 
 | Term | tt | slow | fast |
 |---|---|---|---|
-| AC resonance (GHz) | 5.15786 | 5.03586 | 5.28023 |
-| swing at code 8 (mV) | 664.5 | 613.1 | 725.8 |
-| swing at code 0 (mV) | 758.7 | 736.4 | 798.9 |
-| swing at code 15 (mV) | 592.4 | 534.9 | 669.1 |
-| tank capacitance (fF) | 941.44 | 987.06 | 898.77 |
-| core, swing-averaged less small-signal (fF) | -30.84 | -38.06 | -20.995 |
-| varactor (fF) | -3.325 | -3.394 | -3.187 |
-| bank (fF) | 0.122 | 0.212 | 0.199 |
-| buffer (fF) | -0.423 | -0.397 | -0.379 |
-| capacitance term (%) | 1.8305 | 2.1093 | 1.3553 |
-| loaded Q, core left out | 7.71 | 7.47 | 7.91 |
-| third harmonic over the in-phase fundamental, I3/I1 | 0.3456 | 0.2774 | 0.4954 |
-| Groszkowski term (%) | -0.1163 | -0.08 | -0.2264 |
-| model (GHz) | 5.24616 | 5.13797 | 5.33968 |
-| transient (GHz) | 5.24701 | 5.14174 | 5.34051 |
-| model error at code 0 (%) | -0.0336 | -0.0501 | -0.0503 |
-| model error at code 8 (%) | -0.0163 | -0.0732 | -0.0156 |
-| model error at code 15 (%) | -0.0425 | -0.0513 | -0.0285 |
+| AC resonance (GHz) | 5.15668 | 5.03556 | 5.27874 |
+| swing at code 8 (mV) | 673.6 | 654.3 | 725 |
+| swing at code 0 (mV) | 765.9 | 777 | 796.5 |
+| swing at code 15 (mV) | 601.3 | 565.9 | 669.6 |
+| tank capacitance (fF) | 941.86 | 987.18 | 899.27 |
+| core, swing-averaged less small-signal (fF) | -31.791 | -39.142 | -21.538 |
+| varactor (fF) | -3.462 | -4.227 | -3.155 |
+| bank (fF) | 0.193 | 0.169 | 0.239 |
+| buffer (fF) | -0.558 | -0.593 | -0.459 |
+| capacitance term (%) | 1.8909 | 2.218 | 1.3852 |
+| loaded Q, core left out | 7.68 | 7.44 | 7.87 |
+| third harmonic over the in-phase fundamental, I3/I1 | 0.3542 | 0.3034 | 0.4969 |
+| Groszkowski term (%) | -0.1237 | -0.0967 | -0.2304 |
+| model (GHz) | 5.24768 | 5.14227 | 5.33953 |
+| transient (GHz) | 5.24904 | 5.14578 | 5.34059 |
+| model error at code 0 (%) | -0.0437 | -0.0387 | -0.028 |
+| model error at code 8 (%) | -0.0258 | -0.0682 | -0.0198 |
+| model error at code 15 (%) | -0.0248 | -0.0813 | -0.0289 |
 
 The pairs hold less capacitance averaged over the swing than at the bias point,
 so the oscillation runs above the AC resonance by 1.2 to 2.6 %. The Groszkowski
@@ -285,44 +313,85 @@ conductance as tank loss, so its loaded Q (about 5) is lower than the model's
 The core is current-limited, so the tail current's noise at 1 MHz moves the
 swing, and the swing moves the frequency through the pairs' capacitance and the
 Groszkowski shift (DR-32). The tail current's density comes from .noise, flicker
-included, with every source from the bench's iref on. Both slopes are taken
+included, with every source from the bench's iref on. The model's slope is taken
 between the tank's steady states at two tail currents, from driven runs of the
-model's tank (doc/notes/phase-noise-estimate.md). This path dominates the
-estimate, and the phase_noise row is missed at every corner. The tail copies the
-noise of iref's chain and of its reference 60 times, and the fix is still open
-(doc/notes/tail-noise-fm.md, signoff/pending). The estimate at 1 MHz from
-5.5 GHz and its sources are listed below.
+model's tank, and the bench measures the same slope on two free-running
+transients of the tank, frequency from zero crossings over 40 ns, and prints
+their ratio (DR-37, doc/notes/phase-noise-estimate.md). The operating point is
+where the oscillation, not the AC resonance, is at 5.5 GHz (DR-39).
+
+The tail copies its reference chain 60 times, so the tail's gate is fed from the
+reference diode through tail_filter's 3.7 kHz low-pass (DR-35, DR-36). The
+noise of the chain (about 280 to 300 pA/rtHz of tail current at nbias) falls to
+a few pA/rtHz at ngate, and what remains is XM5's own noise and the filter
+resistor's (doc/notes/tail-noise-fm.md). The noise bench checks that the
+filter resistor and tail_bias's rppd show 4kT/R in .noise within 10 %. The
+estimate at 1 MHz from 5.5 GHz and its sources are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| code | 4 | 3 | 5 |
-| vtune (V) | 0.6067 | 0.5473 | 0.6186 |
-| loaded Q | 5.226 | 5.297 | 5.126 |
-| swing (mV) | 724.2 | 706 | 762.2 |
-| Kvco (MHz/V) | 445.88 | 481.88 | 409.77 |
-| tank loss (%) | 1.95 | 2.8 | 1.47 |
-| pairs (%) | 8.95 | 13.46 | 6.95 |
-| tail (%) | 2.95 | 4.4 | 2.36 |
-| tune node (%) | 0.79 | 21.4 | 0.18 |
-| varactor gate bias (%) | 4.53 | 8.53 | 2.76 |
-| tail current at 1 MHz (pA/rtHz) | 299.15 | 281.606 | 303.374 |
-| swing per tail current (V/A) | 159.34 | 195.68 | 148 |
-| frequency per swing (MHz/V) | -239.99 | -121.72 | -317.68 |
-| tail FM term alone (dBc/Hz) | -101.84 | -106.48 | -99.93 |
-| tail FM (%) | 80.82 | 49.41 | 86.27 |
-| phase noise (dBc/Hz) | -100.92 | -103.42 | -99.28 |
+| code | 5 | 4 | 6 |
+| vtune (V) | 0.5809 | 0.495 | 0.674 |
+| loaded Q | 5.132 | 5.12 | 5.047 |
+| swing (mV) | 718.6 | 725.4 | 749.6 |
+| Kvco (MHz/V) | 415.15 | 425.93 | 408.33 |
+| tank loss (%) | 9.96 | 9.92 | 8.39 |
+| pairs (%) | 44.68 | 45.94 | 39.06 |
+| tail (%) | 20.43 | 20.63 | 18.18 |
+| tune node (%) | 0.81 | 4.03 | 0.34 |
+| varactor gate bias (%) | 13.53 | 14.03 | 12.03 |
+| tail current at 1 MHz (pA/rtHz) | 53.831 | 47.555 | 63.876 |
+| swing per tail current (V/A) | 167.392 | 213.285 | 145.82 |
+| frequency per swing (MHz/V) | -206.727 | -115.494 | -331.958 |
+| tail FM term alone (dBc/Hz) | -117.61 | -121.64 | -113.21 |
+| tail FM (%) | 10.58 | 5.46 | 22.01 |
+| phase noise (dBc/Hz) | -107.85 | -109.01 | -106.63 |
+
+The bench's check of the deciding term on the oscillation, its operating point
+and the filter resistor's noise check are listed below (same run).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| oscillation at the operating point (GHz) | 5.4985 | 5.4972 | 5.5001 |
+| AC resonance there (GHz) | 5.3999 | 5.3706 | 5.4399 |
+| tail current at nbias, 1 MHz (pA/rtHz) | 284.3 | 253.7 | 301.3 |
+| tail current at the tail, 1 MHz (pA/rtHz) | 53.8 | 47.6 | 63.9 |
+| tail needed for -104 dBc/Hz (pA/rtHz) | 205.0 | 303.4 | 139.7 |
+| slope, free-running (GHz/A) | -34.668 | -25.937 | -46.538 |
+| slope, model dV/dI x df/dV (GHz/A) | -34.605 | -24.633 | -48.406 |
+| ratio (dB) | 0.02 | 0.45 | -0.34 |
+| filter resistor (kohm) | 3206 | 4663 | 2101 |
+| filter resistor .noise over 4kT/R | 1.0000 | 1.0001 | 1.0000 |
+
+The tail current's noise at 1 MHz per source is listed below, as current in the
+tail, at nbias (what the tail took from the reference before the filter) and at
+ngate (with the filter). XM5's own noise is the same in both columns.
+
+| Source | tt at nbias / ngate | slow at nbias / ngate | fast at nbias / ngate |
+|---|---|---|---|
+| M3, iref diode (tail_bias) | 56.7 / 0.6 | 33.6 / 0.4 | 68.8 / 0.8 |
+| M5, NMOS mirror (tail_bias) | 43.4 / 0.1 | 29.6 / 0.1 | 51.1 / 0.3 |
+| M6, PMOS diode (tail_bias) | 161.7 / 0.5 | 137.9 / 0.3 | 172.2 / 0.9 |
+| M8, PMOS mirror (tail_bias) | 106.2 / 0.3 | 101.1 / 0.2 | 112.5 / 0.6 |
+| R1, iref degeneration (tail_bias) | 78.1 / 0.9 | 50.1 / 0.6 | 88.0 / 1.0 |
+| R2, M5 degeneration (tail_bias) | 60.5 / 0.2 | 50.5 / 0.1 | 65.5 / 0.4 |
+| XM10, tail reference (vco_core) | 161.7 / 0.5 | 157.9 / 0.3 | 163.8 / 0.9 |
+| XM5, the tail's own noise (vco_core) | 44.5 / 44.5 | 42.2 / 42.0 | 46.8 / 47.0 |
+| R1, filter resistor (tail_filter) | 1.7 / 29.8 | 2.2 / 21.7 | 1.3 / 42.4 |
+| sum | 284.3 / 53.8 | 253.7 / 47.6 | 301.3 / 63.9 |
+
 
 ### 5.6 Calibration and logic
 
 The full calibration on transistors at tt (calibration bench, lo_cal as RTL in
 d_cosim, the code lines driven by kit cells) tries codes 12, 10 and 9 from code 8
 and rejects each, so it ends on code 8. done rises 1.454 us after en, and the
-final frequency of 5.285 GHz lies 0.16 band steps from 5.3 GHz. After done the
-analog blocks and the code drivers draw 8.93 mA, against 8.96 mA while
+final frequency of 5.288 GHz lies 0.13 band steps from 5.3 GHz. After done the
+analog blocks and the code drivers draw 9.11 mA, against 9.14 mA while
 counting, because tune_hold's divider is off once vtune is handed over. lo_cal
 itself, as kit cells with a clock tree of sg13g2_buf_8 in place of the flow's,
-draws 0.038 mA after done against 1.847 mA while counting (`make after-done` and
-the current bench, scratch runs at tt of the tree before the sign-off run),
+draws 0.038 mA after done (`make after-done`, a scratch run at tt of the tree
+before the sign-off run) against 1.847 mA while counting (current bench),
 because the clock gate stops the divided clock at done. The figure before the
 gate was 0.714 mA after done, on a netlist without a clock tree. The
 bench runs trap at 4 ps with KLU, which gave the same code sequence and done time
@@ -373,6 +442,13 @@ rises at 10 ns.
 
 ![Start-up envelope](datasheet_startup.png)
 
+The wake of the tail filter at the slow and fast corners is shown below
+(bias_timing bench, tank damped by 10 ohm): the tail current, ngate and nbias,
+and the gates of the boost and of both switches. en rises at 15 ns, and the
+first window opens about 85 ns after en.
+
+![Tail filter at wake](datasheet_wake.png)
+
 The calibration at tt on transistors, with the tank envelope, the code sequence
 and done, is shown below (calibration bench).
 
@@ -409,7 +485,7 @@ writes.
 
 ## 8 Design review in brief
 
-The plan, the first transistor cut and the built macro were reviewed for faults. The full record,
+The plan, the first transistor cut, the built macro and its repairs were reviewed for faults. The full record,
 with each failing case and its fix, is doc/design_review.rst. Its findings and
 the rows or benches that cover them are summarised below.
 
@@ -448,7 +524,21 @@ the rows or benches that cover them are summarised below.
 | DR-31 | ceiling and divider top judged on the AC resonance | bank trim 140 fF a side, rows on the oscillation | code1_ceiling, top_frequency, prescaler_high, chain_ratio |
 | DR-32 | tail noise at the offset left out of the estimate | tail FM term; circuit not mended yet | phase_noise (pending) |
 | DR-33 | block benches on an ideal bias current | tail_bias from the bench's iref | buffer_swing, prescaler rows |
-| DR-34 | crossings record never committed | doc/crossings.md from make crossings | doc/crossings.md, pending crossings |
+| DR-34 | crossings record never committed | doc/crossings.md from make crossings | doc/crossings.md |
+| DR-35 | tail copies its reference chain's noise 60 times, phase_noise missed | tail gate fed through a 3.7 kHz low-pass (tail_filter) | phase_noise, phase_noise_margin, inductor fault |
+| DR-36 | a filter inside the reference's own loop filters nothing | XM10's gate on nbias inside the redrawn vco_core | vco_core configuration, noise bench's tail sources, bias_loops |
+| DR-37 | deciding term checked only on the model's driven runs | slope per ampere measured on free-running runs beside the model's | noise bench (ktail_ratio_db) |
+| DR-38 | needed tail densities in the notes miscomputed | taken from the bench's terms | doc/notes/tail-noise-fm.md |
+| DR-39 | noise taken at the AC resonance, 1 to 2 % below the oscillation | operating point where the oscillation is 5.5 GHz | noise bench (osc_ghz) |
+| DR-40 | divided clock runs on every clock pin after done | kit clock gate sg13g2_lgcp_1 at done | logic_bench, flow rows, make after-done |
+| DR-41 | buffer swing follows rppd, misses at two crossings | gate bias from a replica of the pair, 500 ohm loads | buffer_swing, buffer_swing_crossings |
+| DR-42 | long benches start late in CI | benches listed longest first | README section 4 |
+| DR-43 | tune switch weak at mid-supply at slow | switch widened to 64 um a side | noise bench's tune term |
+| DR-44 | one switch cannot both slew the filter and open cleanly | wide switch at wake, small switch with dummies until done | done_step, count |
+| DR-45 | boost through the replica overcharges the filter | boost into ten copies of XM10 beside the replica | tail_peak |
+| DR-46 | short sleep gives a short boost | timers emptied as en falls | startup_pulse, bias_timing |
+| DR-47 | filter resistor's noise too high at fast | 3.2 Mohm and 13.5 pF | noise bench's filter source |
+| DR-48 | leakage into the tail gate checked at 85 C only | whole gate current times R at every corner | gate_leakage |
 
 ## 9 Rows out of reach and open rows
 
@@ -462,13 +552,11 @@ are listed below from the run of section 5.
 
 | Row | Limit | tt | slow | fast | Why it is out of reach |
 |---|---|---|---|---|---|
-| tail_on | 3 ns max | 8.14 ns | 19.0 ns | 8.28 ns | The tail's reference sits under a replica of the pair and waits for the tank common mode, which settles through the PMOS shift divider. A 300 uA diode on its own gate node reached 4.5 ns but gave a tail current spread of 2.4 to 4.3 mA (doc/out_of_reach/tail_on_3.md). Start-up stays within its 20 ns at every corner. |
+| tail_on | 3 ns max | 11.28 ns | 21.61 ns | 9.76 ns | The tail's reference sits under a replica of the pair and waits for the tank common mode, which settles through the PMOS shift divider, and the tail now also waits for the filter's boost (8.14, 19.0 and 8.28 ns without the filter). A 300 uA diode on its own gate node reached 4.5 ns but gave a tail current spread of 2.4 to 4.3 mA (doc/out_of_reach/tail_on_3.md). Start-up stays within its 20 ns at every corner. |
 | hold_settle | 10 ns max | 53.0 ns | 53.0 ns | 53.0 ns | The varactor's gate bias falls from vdd to vdd/3 after en with a time constant near 25 ns and couples through the gate-to-well capacitance into vctrl. Even an ideal 100 ohm source would need 23 ns (doc/out_of_reach/hold_settle_3.md). The count row, whose first window is counted while vctrl settles, is met at every corner, and the first window's two halves differ by 0.03 count or less. |
 
-The phase_noise row is missed at every corner since the estimate carries the
-tail FM path (section 5.5). It is an open row in signoff/pending, not a row out
-of reach: one attempt, in scratch decks of tail_bias, is recorded in
-doc/notes/tail-noise-fm.md.
+With the tail filter the tail reaches 90 % 1.5 to 3 ns later than without it,
+and start-up still holds its 20 ns at every corner (17.8 ns at slow).
 
 The stretch goals are missed where the table in section 5.2 says so.
 startup_stretch (10 ns) is met at tt and fast and missed at slow, where the

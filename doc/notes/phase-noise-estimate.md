@@ -91,8 +91,12 @@ swing, is not used.
 
 The product is checked on the oscillation. The slope of the free-running
 frequency over the two tail currents (ktail_osc_ghz_per_a) is printed beside
-the model's product (ktail_model_ghz_per_a) with their ratio in dB, and the
-bench stops if they differ by more than 1.5 dB.
+the model's product (ktail_model_ghz_per_a) with their ratio in dB, which the
+row tail_slope_agreement holds within 1.5 dB. The bench first stopped on a
+larger ratio. The planted inductor fault (Q 3.3) gave 1.58 dB at slow in the
+clean-clone run of commit 2443916, so its estimate never reached the
+phase_noise row there and the fault was not counted as caught. The ratio is a
+row now, and the faulted estimate is judged like any other.
 
 ## 2 Results
 
