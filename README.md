@@ -76,13 +76,18 @@ FAIL on two items, and both are mended in the next commit:
 - The search bench timed out at the slow corner after 40 minutes, so
   search_time, search_residual and top_frequency were not measured there. Its
   time-out is now 80 minutes, and a separate run of the search bench at slow
-  met all three rows (datasheet, section 5.1).
+  on commit ef6aa6e (`signoff sim signoff/impetus_lo.toml search --corner
+  slow`, 50.5 minutes beside other runs) met all three rows: 1.463 us, 0.2534
+  band steps and 6.135 GHz.
 - The inductor fault (Q 3.3) moved phase_noise from -107.85 to -99.14 dBc/Hz
   at tt and from -106.63 to -99.41 at fast, but the noise bench stopped at slow,
   where the slope on the oscillation was 1.58 dB from the model's, so the fault
   was not counted as caught. That ratio is now a row (tail_slope_agreement)
-  instead of a stop, and a faults-only sign-off run of the next commit is named
-  in section 5.
+  instead of a stop. In a faults-only sign-off run of commit ef6aa6e
+  (`signoff run signoff/impetus_lo.toml --only faults`) the faulted noise bench
+  gave -99.14, -100.60 and -99.41 dBc/Hz at tt, slow and fast, each past the
+  limit. That run had not finished its clean runs when these documents were
+  written, so its verdict is not recorded here.
 
 Every other row of the specification and of the project is met at every
 corner except the two rows out of reach, tail_on and hold_settle. phase_noise

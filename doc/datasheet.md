@@ -155,8 +155,8 @@ unless a figure names another run. In that run the search bench timed out at
 the slow corner (40 minutes, with every bench sharing the machine), so its rows
 at slow (search_time, search_residual, top_frequency) come from a separate run
 of the search bench at slow (`signoff sim signoff/impetus_lo.toml search
---corner slow`) on the following commit, which raised its time-out to 80
-minutes and changed nothing else the bench runs. The rows at tt and fast are
+--corner slow`) on commit ef6aa6e, which raised its time-out to 80 minutes
+and changed nothing else that the bench runs. The rows at tt and fast are
 the figures that the run's search bench printed. vco_core, cap_bank and
 varactor are simulated from their extracted netlists (capacitance only,
 layout/extract.py) and the other blocks from their schematics. The Source column
@@ -183,8 +183,8 @@ temperature or over mismatch samples.
 | count | 1 max | counts | 1.0 | 1.0 | 1.0 |  | extracted | met |
 | calibration_time | 1.5 max | us | 1.4541 |  |  |  | extracted | met |
 | calibration_residual | 1 max | steps | 0.1256 |  |  |  | extracted | met |
-| search_time | 1.5 max | us | 1.463 | SLOW_T | 1.463 |  | model | met |
-| search_residual | 1 max | steps | 0.3951 | SLOW_R | 0.5645 |  | model | met |
+| search_time | 1.5 max | us | 1.463 | 1.463 | 1.463 |  | model | met |
+| search_residual | 1 max | steps | 0.3951 | 0.2534 | 0.5645 |  | model | met |
 | phase_noise | -104 max | dBc/Hz | -107.85 | -109.01 | -106.63 |  | model | met |
 | phase_noise_stretch | -110 max | dBc/Hz | -107.85 | -109.01 | -106.63 |  | model | missed (stretch) |
 | model_agreement | 1 max | % | 0.0437 | 0.0813 | 0.0289 |  | model and extracted | met |
@@ -227,7 +227,7 @@ They are listed below.
 | reach_up | 0.9 min | steps | 1.51228 | 1.27228 | 1.79739 |  | extracted | met |
 | reach_down | 0.9 min | steps | 1.31247 | 1.08811 | 1.58809 |  | extracted | met |
 | code1_ceiling | 6 max | GHz |  |  | 5.94202 |  | model | met |
-| top_frequency | 6.4 max | GHz | 6.20109 | SLOW_F | 6.23638 |  | model | met |
+| top_frequency | 6.4 max | GHz | 6.20109 | 6.13487 | 6.23638 |  | model | met |
 | band_order | 30 min | MHz | 57.251 | 58.833 | 54.996 |  | extracted | met |
 | prescaler_low | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
 | prescaler_high | 1.99 to 2.01 | ratio | 2.0 | 2.0 | 2.0 |  | schematic | met |
@@ -430,7 +430,8 @@ upper bits are snapshot with their pending toggle applied.
 
 The curves below are drawn by python/plot_datasheet.py and
 python/plot_calibration.py (`make plots`, `make calibration`) from the waveforms
-and figures of the run named in section 5.
+and figures of the run named in section 5, with the search tables at slow from
+the separate run named there.
 
 The model's mid-supply frequency per code at the three corners is shown below
 (search bench tables). The dashed line is 5.3 GHz.
