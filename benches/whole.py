@@ -17,6 +17,13 @@ from impetus_lo.wake import (  # noqa: E402
 T_EN = 10e-9
 T_STOP = T_EN + 460e-9
 
+# The iref source's drain and its line, the most that the datasheet allows on
+# the pin. tail_bias holds the pin at vss while en is low, so after en rises
+# iref alone recharges it. The line's capacitance is printed as charge over
+# voltage on it from en to 100 ns after, once the pin has settled.
+C_IREF = 0.2e-12
+T_LINE = T_EN + 100e-9
+
 # At the slow corner, where start-up is slowest, a second run takes en low
 # for 10 ns once the filter's wide switch has opened and wakes the macro
 # again. Its start-up is held to the first run's settled swing.
@@ -55,13 +62,23 @@ def main():
     control = [
         "meas tran t_change when v(code2)=%g rise=1" % (frequency.supply() / 2),
         'echo "t_change = $&t_change"',
+        "meas tran q_line integ i(viline) from=%g to=%g" % (T_EN, T_LINE),
+        "meas tran v_line_en find v(iref) at=%g" % T_EN,
+        "meas tran v_line_end find v(iref) at=%g" % T_LINE,
+        "let c_line = q_line / (v_line_end - v_line_en)",
+        'echo "c_line = $&c_line"',
+        'echo "v_line_en = $&v_line_en"',
+        'echo "v_line_end = $&v_line_end"',
         "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
         "wrdata %s vtank" % tank,
     ] + bit_measures(COUNT_BITS, T_STOP)
     deck = wake_deck("whole macro at code 8", T_EN, T_STOP,
-                     ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(code2)"]
-                     + ["v(%s)" % bit for bit in COUNT_BITS], control, klu=True)
-    figures, _ = spice.run(deck, "whole", expect=COUNT_BITS + ["t_change"])
+                     ["v(xdut.tank_p)", "v(xdut.tank_n)", "v(code2)", "v(iref)",
+                      "i(viline)"]
+                     + ["v(%s)" % bit for bit in COUNT_BITS], control, klu=True,
+                     c_iref=C_IREF)
+    figures, _ = spice.run(deck, "whole", expect=COUNT_BITS + [
+        "t_change", "c_line", "v_line_en", "v_line_end"])
 
     count = word_at(figures, COUNT_BITS, frequency.supply())
     if count == 0:
@@ -92,6 +109,9 @@ def main():
     print("count_error = %d" % abs(count - model))
     print("startup_ns = %.3f" % (startup * 1e9))
     print("swing_mv = %.1f" % (final * 1e3))
+    print("iref_v_en = %.4f" % figures["v_line_en"])
+    print("iref_v_settled = %.4f" % figures["v_line_end"])
+    print("iref_line_pf = %.3f" % (figures["c_line"] * 1e12))
 
     if os.environ.get("SIGNOFF_CORNER") == PULSE_CORNER:
         startup_after_pulse(final)
@@ -106,7 +126,7 @@ def startup_after_pulse(settled):
     ]
     deck = wake_deck("whole macro at code 8, en low for 10 ns", T_EN, T_PULSE_STOP,
                      ["v(xdut.tank_p)", "v(xdut.tank_n)"], control, klu=True,
-                     sleep=(T_SLEEP, T_BACK))
+                     sleep=(T_SLEEP, T_BACK), c_iref=C_IREF)
     spice.run(deck, "whole_pulse")
     time, value = load_waveform(tank)
     startup, _ = measure.startup_time(time, value, T_BACK, None, None,

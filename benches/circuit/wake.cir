@@ -29,7 +29,8 @@ cen    en 0 5f
 ven_rtl en_rtl 0 pwl(0 {vddd/2} 1n {vddd/2} 1.1n 0 {t_en} 0 {t_en + 100p} {vddd}
 +      {t_sleep} {vddd} {t_sleep + 100p} 0 {t_back} 0 {t_back + 100p} {vddd})
 
-* iref settles before en, as the port table requires
+* iref settles before en, as the port table requires. The whole bench adds
+* the capacitance of the source's drain and its line on the pin (wake.py).
 iiref  0 iref_s pwl(0 0 {t_en - 10n} 0 {t_en - 9n} 50u)
 riref  iref_s 0 1meg
 rirefs iref_s iref 100

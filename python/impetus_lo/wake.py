@@ -56,15 +56,21 @@ def resonance(code, name):
 
 
 def wake_deck(title, t_en, t_stop, saves, control, step=2.8e-12, klu=False,
-              sleep=None):
+              sleep=None, c_iref=None):
     """Transient of the whole macro with lo_cal in d_cosim.
 
     The default step is a sixtieth of a 6 GHz period with trap, so that the
     integration does not slow the oscillation. sleep, a pair of times, takes
     en low at the first and high again at the second; by default both lie
-    beyond the run.
+    beyond the run. c_iref, where given, puts that capacitance (the iref
+    source's drain and its line) on the iref pin through the 0 V probe
+    viline; by default the pin carries none.
     """
     t_sleep, t_back = sleep if sleep else (1.0, 1.1)
+    line = [] if c_iref is None else [
+        "viline iref iref_line 0",
+        "ciline iref_line 0 %g" % c_iref,
+    ]
     vvp = os.path.join(ROOT, "build", "rtl", "lo_cal.vvp")
     if not os.path.isfile(vvp):
         raise spice.SimulationError("missing %s: run make rtl" % vvp)
@@ -75,6 +81,7 @@ def wake_deck(title, t_en, t_stop, saves, control, step=2.8e-12, klu=False,
         ".param t_en=%g t_kick=%g t_sleep=%g t_back=%g" % (t_en, t_en, t_sleep, t_back),
         '.model lo_cal_cosim d_cosim simulation="ivlng" sim_args=["%s"]' % vvp,
         ".include %s/benches/circuit/wake.cir" % ROOT,
+    ] + line + [
         ".option method=trap" + (" klu" if klu else ""),
         ".save " + " ".join(saves),
         ".control",
