@@ -539,7 +539,8 @@ names, unless a row names another run.
        re-arms through its own RC gives a short boost.
      - serious
      - Both timers are emptied by a 2u NMOS as soon as en falls.
-     - startup_pulse at slow (14.6 ns against 17.8 ns at the first wake);
+     - startup_pulse at slow (16.8 ns against 19.0 ns at the first wake,
+       0.2 pF on iref);
        bias_timing's tail_on_pulse_ns
    * - DR-47
      - With 0.65 Mohm at fast and 13.5 pF the resistor's noise would be
@@ -556,3 +557,9 @@ names, unless a row names another run.
        as a shift of the tail at every corner. A single short sleep clamp
        leaked 1.7 nA at fast, so the clamp is a stack of two.
      - gate_leakage (0.41, 0.38 and -0.05 % at tt, slow and fast)
+   * - DR-49
+     - A large capacitance on iref: the pin, emptied in sleep, recharges
+       after the boost ends and start-up is late.
+     - serious
+     - iref's source and line: at most 0.2 pF.
+     - whole bench at 0.2 pF; iref_line, startup rows

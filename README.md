@@ -55,7 +55,7 @@ temperature from -40 to 85 C.
 | vss | ground | common ground and substrate |
 | en | input | 1 runs, 0 sleeps; asynchronous |
 | ref_clk | input | 50 MHz CMOS reference, may run in sleep |
-| iref | input | 50 uA bias current; must be settled at least 10 ns before en rises and may be removed only after en falls. While en is low it is sunk to vss |
+| iref | input | 50 uA bias current; must be on at least 10 ns before en rises and may be removed only after en falls. While en is low the pin is held at vss, and after en rises iref alone recharges the pin and its line while the boost is timed from en. The source and its line may carry at most 0.2 pF; more delays start-up, which is held to its 20 ns only up to 0.2 pF |
 | vtune | input | loop-filter voltage, 0.2 V to vdd - 0.2 V, taken over when done rises |
 | lo_p, lo_n | output | CML LO, 40 fF load per side |
 | div8 | output | VCO / 8 on vddd |
@@ -89,18 +89,25 @@ FAIL on two items, and both are mended in the next commit:
   limit. That run had not finished its clean runs when these documents were
   written, so its verdict is not recorded here.
 
+The whole bench now carries 0.2 pF on the iref pin, the most that section 2
+allows, and its rows come from separate runs on commit c9d02c2 (`signoff sim
+signoff/impetus_lo.toml whole --corner tt`, and likewise at slow and fast):
+start-up 14.199, 19.049 and 12.946 ns at tt, slow and fast, startup_pulse
+16.775 ns at slow, count error 0, 1 and 1, and the line's capacitance 0.2 pF
+at every corner (iref_line).
+
 Every other row of the specification and of the project is met at every
 corner except the two rows out of reach, tail_on and hold_settle. phase_noise
 is -107.85, -109.01 and -106.63 dBc/Hz at tt, slow and fast, at least 2 dB
 inside its limit (phase_noise_margin), because the tail now takes its gate
 through tail_filter. The worst figure of each row of the specification in that
-run is listed below.
+run, the whole bench's rows from the runs on c9d02c2, is listed below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| startup | 20 max ns | 17.777 | slow | met |
-| startup_stretch | 10 max ns | 17.777 | slow | missed (stretch) |
-| count | 1 max counts | 1 | tt, slow, fast | met |
+| startup | 20 max ns | 19.049 | slow | met |
+| startup_stretch | 10 max ns | 19.049 | slow | missed (stretch) |
+| count | 1 max counts | 1 | slow, fast | met |
 | calibration_time | 1.5 max us | 1.4541 | tt | met |
 | calibration_residual | 1 max steps | 0.1256 | tt | met |
 | search_time | 1.5 max us | 1.463 | every corner (slow from the separate run) | met |

@@ -58,7 +58,7 @@ The macro's ports are listed below.
 | vss | ground | common ground and substrate |
 | en | input | 1 runs, 0 sleeps; asynchronous |
 | ref_clk | input | 50 MHz CMOS reference, may run in sleep |
-| iref | input | 50 uA bias current, sunk to vss while en is low |
+| iref | input | 50 uA bias current, held at vss while en is low; at most 0.2 pF on the source and its line |
 | vtune | input | loop-filter voltage, 0.2 V to vdd - 0.2 V, taken over when done rises |
 | lo_p, lo_n | output | CML LO, 40 fF load per side |
 | div8 | output | VCO / 8 on vddd |
@@ -70,11 +70,14 @@ The macro's ports are listed below.
 
 ### 3.1 Enable sequence
 
-iref must be settled at least 10 ns before en rises and may be removed only
-after en falls. While en is low every bias gate is pulled to vss, the gate-bias
-dividers are off, ref_clk is stopped at an AND gate ahead of lo_cal and both of
-lo_cal's domains are held in reset, so no clock pin toggles in sleep. A low
-pulse on en of any length restarts the search.
+iref must be on at least 10 ns before en rises and may be removed only after en
+falls. While en is low the pin is held at vss, and after en rises iref alone
+recharges the pin and its line while the boost is timed from en. The source and
+its line may carry at most 0.2 pF. More delays start-up, which is held to its 20
+ns only up to 0.2 pF. While en is low every bias gate is pulled to vss, the
+gate-bias dividers are off, ref_clk is stopped at an AND gate ahead of lo_cal
+and both of lo_cal's domains are held in reset, so no clock pin toggles in
+sleep. A low pulse on en of any length restarts the search.
 
 The VCO tail's gate ngate is fed from the reference diode nbias through
 tail_filter's low-pass (R1, rhigh of 3.2 Mohm at tt, and C1, 13.5 pF of
@@ -142,6 +145,7 @@ the crossings that were run outside CI are listed in section 5.
 | vdd, vddd | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 85 | C |
 | iref | | 50 | | uA |
+| Capacitance on iref (source and line) | | | 0.2 | pF |
 | ref_clk | | 50 | | MHz |
 | Load on lo_p, lo_n | | 40 | | fF |
 
@@ -157,7 +161,12 @@ at slow (search_time, search_residual, top_frequency) come from a separate run
 of the search bench at slow (`signoff sim signoff/impetus_lo.toml search
 --corner slow`) on commit ef6aa6e, which raised its time-out to 80 minutes
 and changed nothing else that the bench runs. The rows at tt and fast are
-the figures that the run's search bench printed. vco_core, cap_bank and
+the figures that the run's search bench printed. The rows of the whole bench
+(startup, startup_stretch, count, startup_tt, startup_pulse, iref_line,
+vco_swing and vco_swing_low_supply) come from separate runs of the whole bench
+on commit c9d02c2, which puts 0.2 pF on the iref pin (`signoff sim
+signoff/impetus_lo.toml whole --corner tt`, and likewise at slow and fast, the
+three side by side, 10 to 12 minutes each). vco_core, cap_bank and
 varactor are simulated from their extracted netlists (capacitance only,
 layout/extract.py) and the other blocks from their schematics. The Source column
 marks each row as extracted (its bench holds a drawn cell), schematic (it holds
@@ -178,9 +187,9 @@ temperature or over mismatch samples.
 
 | Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup | 20 max | ns | 12.257 | 17.777 | 10.325 |  | extracted | met |
-| startup_stretch | 10 max | ns | 12.257 | 17.777 | 10.325 |  | extracted | missed (stretch) |
-| count | 1 max | counts | 1.0 | 1.0 | 1.0 |  | extracted | met |
+| startup | 20 max | ns | 14.199 | 19.049 | 12.946 |  | extracted | met |
+| startup_stretch | 10 max | ns | 14.199 | 19.049 | 12.946 |  | extracted | missed (stretch) |
+| count | 1 max | counts | 0.0 | 1.0 | 1.0 |  | extracted | met |
 | calibration_time | 1.5 max | us | 1.4541 |  |  |  | extracted | met |
 | calibration_residual | 1 max | steps | 0.1256 |  |  |  | extracted | met |
 | search_time | 1.5 max | us | 1.463 | 1.463 | 1.463 |  | model | met |
@@ -210,8 +219,9 @@ They are listed below.
 
 | Row | Limit | Unit | tt | slow | fast | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup_tt | 20 max | ns | 12.257 |  |  |  | extracted | met |
-| startup_pulse | 20 max | ns |  | 14.588 |  |  | extracted | met |
+| startup_tt | 20 max | ns | 14.199 |  |  |  | extracted | met |
+| startup_pulse | 20 max | ns |  | 16.775 |  |  | extracted | met |
+| iref_line | 0.2 min | pF | 0.2 | 0.2 | 0.2 |  | extracted | met |
 | vco_swing | 500 min | mV | 693.0 | 650.1 | 746.3 |  | extracted | met |
 | vco_swing_low_supply | 500 min | mV |  |  |  | 681.0 at fast vdd=1.08 | extracted | met |
 | tail_current | 2.6 to 3.5 | mA | 2.98494 | 2.74626 | 3.43635 |  | extracted | met |
@@ -438,8 +448,8 @@ The model's mid-supply frequency per code at the three corners is shown below
 
 ![Frequency per code](datasheet_frequency.png)
 
-The start-up envelope of the tank at code 8 is shown below (whole bench). en
-rises at 10 ns.
+The start-up envelope of the tank at code 8 is shown below (whole bench, 0.2 pF
+on iref, from the whole runs named in section 5.1). en rises at 10 ns.
 
 ![Start-up envelope](datasheet_startup.png)
 
@@ -540,6 +550,7 @@ the rows or benches that cover them are summarised below.
 | DR-46 | short sleep gives a short boost | timers emptied as en falls | startup_pulse, bias_timing |
 | DR-47 | filter resistor's noise too high at fast | 3.2 Mohm and 13.5 pF | noise bench's filter source |
 | DR-48 | leakage into the tail gate checked at 85 C only | whole gate current times R at every corner | gate_leakage |
+| DR-49 | iref's line, emptied in sleep, recharges after the boost | at most 0.2 pF on iref | iref_line, startup |
 
 ## 9 Rows out of reach and open rows
 
@@ -557,9 +568,10 @@ are listed below from the run of section 5.
 | hold_settle | 10 ns max | 53.0 ns | 53.0 ns | 53.0 ns | The varactor's gate bias falls from vdd to vdd/3 after en with a time constant near 25 ns and couples through the gate-to-well capacitance into vctrl. Even an ideal 100 ohm source would need 23 ns (doc/out_of_reach/hold_settle_3.md). The count row, whose first window is counted while vctrl settles, is met at every corner, and the first window's two halves differ by 0.03 count or less. |
 
 With the tail filter the tail reaches 90 % 1.5 to 3 ns later than without it,
-and start-up still holds its 20 ns at every corner (17.8 ns at slow).
+and start-up still holds its 20 ns at every corner (19.0 ns at slow with 0.2 pF
+on iref).
 
 The stretch goals are missed where the table in section 5.2 says so.
-startup_stretch (10 ns) is met at tt and fast and missed at slow, where the
-start-up is 16.0 ns. phase_noise_stretch (-110 dBc/Hz) is missed at every
+startup_stretch (10 ns) is missed at every corner (14.2, 19.0 and 12.9 ns at
+tt, slow and fast with 0.2 pF on iref). phase_noise_stretch (-110 dBc/Hz) is missed at every
 corner with the phase_noise row.
