@@ -87,7 +87,8 @@ FAIL on two items, and both are mended in the next commit:
   (`signoff run signoff/impetus_lo.toml --only faults`) the faulted noise bench
   gave -99.14, -100.60 and -99.41 dBc/Hz at tt, slow and fast, each past the
   limit. That run had not finished its clean runs when these documents were
-  written, so its verdict is not recorded here.
+  written, so its verdict is not recorded; the clean-clone run of 91927a6 below
+  caught the fault.
 
 The whole bench now carries 0.2 pF on the iref pin, the most that section 2
 allows, and its rows come from separate runs on commit c9d02c2 (`signoff sim
@@ -95,6 +96,16 @@ signoff/impetus_lo.toml whole --corner tt`, and likewise at slow and fast):
 start-up 14.199, 19.049 and 12.946 ns at tt, slow and fast, startup_pulse
 16.775 ns at slow, count error 0, 1 and 1, and the line's capacitance 0.2 pF
 at every corner (iref_line).
+
+The clean-clone run of .ci/run on commit 91927a6 (8 cores, empty HOME,
+CI=true) exited 0 in 2279 s. vco_core, cap_bank and varactor end in SIGNOFF
+PASS and the macro in SIGNOFF OPEN, with only tail_on and hold_settle open
+(both out of reach). Its whole-bench figures are those of the runs on c9d02c2
+to the last digit. Its search bench met its rows at slow (1.463 us, 0.2547
+band steps, 6.1348 GHz), tail_slope_agreement is 0.496 dB at worst (slow), and
+the macro's three planted faults were all caught. Its other rows differ from
+the datasheet's by at most 0.02 dB in phase noise and 1.4 % of the figure
+elsewhere, and change no status.
 
 Every other row of the specification and of the project is met at every
 corner except the two rows out of reach, tail_on and hold_settle. phase_noise
@@ -183,52 +194,48 @@ fresh machine. .ci/run builds the netlists and the RTL from source and calls
 `make test`, which draws the layouts, runs pytest and then the four sign-off
 configurations side by side.
 
-The clean-clone run of commit 2443916 took 86.7 minutes (5200 s, measured
-around .ci/run with an empty HOME) on a machine whose `nproc` is 8, and
-`make crossings` (three simulations at a time) ran beside it for its first
-20 minutes. It is far over the 45 minutes aimed at. The macro's benches ended
-at 71 minutes and the planted faults, which rerun their rows at every corner,
-took the last 15. The wall time of each bench in that run is listed below,
-from the file times of its run folders (build/signoff/impetus_lo/spec), with
-the minutes at which it started and ended. The CPU minutes are the sums of the
-CPU times of the run's processes, sampled every 5 seconds from the run's 20th
-minute on, so processes that had ended by then are missing and the figures
-are lower bounds (505 CPU minutes in all).
+The clean-clone run of commit 91927a6 took 38.0 minutes (2279 s, measured
+around .ci/run with an empty HOME and CI=true) on a machine whose `nproc` is 8,
+with nothing else running. It is over the 30 minutes aimed at. The macro's
+benches ended at 32.2 minutes and the planted faults, which rerun their rows at
+every corner, took the last 6. The wall time of each bench in that run is
+listed below, from the file times of its run folders
+(build/signoff/impetus_lo/spec), with the minutes at which it started and
+ended. The CPU minutes are the sums of the CPU times of the run's processes
+whose working folder lies inside the clone, sampled every 5 seconds from the
+run's start, so processes that lived less than 5 seconds or worked elsewhere
+are missing and the figures are lower bounds (241 CPU minutes in all, 15 of
+them in the faults).
 
 | Bench | Runs | Longest run (min) | Started to ended (min) | CPU (min, sampled) |
 |---|---|---|---|---|
-| whole | 4 | 27.9 (slow) | 1.3 to 71.4 | 88.8 |
-| calibration | 1 | 51.2 (tt) | 1.3 to 52.5 | 48.7 |
-| search | 3 | 39.7 (slow) | 1.3 to 41.0 | 89.9 |
-| noise | 3 | 11.9 (tt) | 1.3 to 30.2 | 36.9 |
-| current | 2 | 23.5 (tt) | 44.0 to 67.5 | 24.7 |
-| divider | 3 | 17.6 (fast) | 49.1 to 70.0 | 51.3 |
-| tuning | 13 | 6.2 (tt_sample_10) | 30.2 to 49.1 | 82.9 |
-| agreement | 3 | 15.5 (slow) | 24.5 to 40.7 | 38.6 |
-| bank_step | 1 | 8.0 (fast) | 56.5 to 64.5 | 7.9 |
-| step_check | 1 | 4.9 (tt) | 56.7 to 61.6 | 4.9 |
-| bias_timing | 3 | 4.4 (fast) | 48.2 to 52.7 | 12.3 |
-| chain | 10 | 1.0 (tt_sample_5) | 52.4 to 55.8 | 8.3 |
-| flow | 1 | 2.6 (tt) | 45.7 to 48.3 | 0.0 |
-| bias_loops | 3 | 1.5 (fast) | 46.7 to 48.3 | 4.2 |
-| prescaler | 3 | 0.4 (slow) | 48.3 to 49.5 | 1.1 |
-| varactor_cv | 3 | 0.9 (tt) | 55.8 to 56.7 | 2.3 |
-| hold | 3 | 0.4 (slow) | 55.2 to 55.8 | 0.9 |
-| buffer | 2 | 0.3 (slow_temp_-40) | 43.6 to 44.0 | 0.3 |
-| vco | 3 | 0.2 (slow) | 46.5 to 46.8 | 0.3 |
-| logic | 1 | 0.2 (tt) | 45.5 to 45.7 | 0.3 |
+| calibration | 1 | 22.8 (tt) | 0.6 to 23.4 | 22.6 |
+| search | 3 | 19.0 (slow) | 0.6 to 19.6 | 47.4 |
+| whole | 4 | 12.4 (slow) | 0.6 to 30.9 | 41.0 |
+| current | 2 | 11.7 (tt) | 20.4 to 32.2 | 12.5 |
+| divider | 3 | 7.6 (slow) | 22.8 to 30.5 | 21.4 |
+| agreement | 3 | 7.5 (slow) | 10.3 to 18.3 | 18.2 |
+| noise | 3 | 4.8 (slow) | 0.6 to 13.5 | 11.8 |
+| tuning | 13 | 3.0 (tt) | 13.5 to 22.5 | 30.4 |
+| bank_step | 1 | 2.8 (fast) | 26.1 to 29.0 | 2.8 |
+| bias_timing | 3 | 2.1 (slow) | 22.1 to 24.3 | 5.8 |
+| step_check | 1 | 1.8 (tt) | 26.2 to 28.0 | 1.8 |
+| flow | 1 | 1.2 (tt) | 20.9 to 22.2 | 0.0 |
+| bias_loops | 3 | 0.8 (tt) | 21.4 to 22.4 | 2.1 |
+| chain | 10 | 0.5 (tt_sample_5) | 24.1 to 25.8 | 4.1 |
+| varactor_cv | 3 | 0.4 (tt) | 25.8 to 26.3 | 1.1 |
+| prescaler | 3 | 0.3 (slow) | 22.4 to 22.8 | 0.6 |
+| hold | 3 | 0.2 (tt) | 25.5 to 25.9 | 0.5 |
+| buffer | 2 | 0.1 (slow_temp_-40) | 20.2 to 20.4 | 0.1 |
+| logic | 1 | 0.1 (tt) | 20.8 to 20.9 | 0.0 |
+| vco | 3 | 0.1 (slow) | 21.2 to 21.4 | 0.0 |
 
-The benches are listed longest first in signoff/impetus_lo.toml, but the
-current, divider, bank_step and step_check benches still started between 44 and
-57 minutes in, after the long runs of the model. Against the run of 4aaa40a
-(45.4 minutes, about 225 CPU minutes), this release adds the noise bench's
-free-running runs (about 12 CPU minutes a corner, three times the old bench),
-a second wake of the whole bench at slow, longer bias_timing runs, a clock tree
-in lo_cal's kit-cell netlist for the current bench, and longer noise runs for
-the inductor fault.
-The run's CPU time is now more than twice the 180 minutes that a two-core
-machine needs to end within 120 minutes, and no solver or step change with a
-recorded comparison has been made to bring it down.
+The flow's processes worked outside the clone, so its CPU time was not
+sampled. The run of 2443916 took 86.7 minutes with `make crossings` (three
+simulations at a time) beside it for its first 20 minutes, and its benches'
+longest runs were 2.0 to 2.5 times those above. The run's CPU time is still more
+than the 240 minutes that a two-core machine could give in 120, and no solver
+or step change with a recorded comparison has been made to bring it down.
 
 ## 5 Open items
 
@@ -242,7 +249,7 @@ prints.
   the tail reaches 90 % a few nanoseconds later than before, and start-up
   still holds its 20 ns at every corner.
 
-- CI's time: 86.7 minutes on 8 cores against the 45 aimed at, and at least 505
+- CI's time: 38.0 minutes on 8 cores against the 30 aimed at, and at least 241
   CPU minutes, so a machine with 2 cores would not end within 120 minutes
   (section 4).
 
