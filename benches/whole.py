@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
 
 from impetus_lo.model import frequency  # noqa: E402
 from impetus_lo.wake import (  # noqa: E402
-    COUNT_BITS, bit_measures, load_waveform, measure, spice, wake_deck,
-    word_at)
+    COUNT_BITS, LINE_FIGURES, bit_measures, line_measures, load_waveform,
+    measure, spice, wake_deck, word_at)
 
 T_EN = 10e-9
 T_STOP = T_EN + 460e-9
@@ -62,13 +62,7 @@ def main():
     control = [
         "meas tran t_change when v(code2)=%g rise=1" % (frequency.supply() / 2),
         'echo "t_change = $&t_change"',
-        "meas tran q_line integ i(viline) from=%g to=%g" % (T_EN, T_LINE),
-        "meas tran v_line_en find v(iref) at=%g" % T_EN,
-        "meas tran v_line_end find v(iref) at=%g" % T_LINE,
-        "let c_line = q_line / (v_line_end - v_line_en)",
-        'echo "c_line = $&c_line"',
-        'echo "v_line_en = $&v_line_en"',
-        'echo "v_line_end = $&v_line_end"',
+    ] + line_measures("iref", "viline", T_EN, T_LINE) + [
         "let vtank = v(xdut.tank_p) - v(xdut.tank_n)",
         "wrdata %s vtank" % tank,
     ] + bit_measures(COUNT_BITS, T_STOP)
@@ -77,8 +71,8 @@ def main():
                       "i(viline)"]
                      + ["v(%s)" % bit for bit in COUNT_BITS], control, klu=True,
                      c_iref=C_IREF)
-    figures, _ = spice.run(deck, "whole", expect=COUNT_BITS + [
-        "t_change", "c_line", "v_line_en", "v_line_end"])
+    figures, _ = spice.run(deck, "whole",
+                           expect=COUNT_BITS + ["t_change"] + LINE_FIGURES)
 
     count = word_at(figures, COUNT_BITS, frequency.supply())
     if count == 0:

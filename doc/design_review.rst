@@ -540,7 +540,7 @@ names, unless a row names another run.
      - serious
      - Both timers are emptied by a 2u NMOS as soon as en falls.
      - startup_pulse at slow (16.8 ns against 19.0 ns at the first wake,
-       0.2 pF on iref);
+       0.2 pF on iref, whole runs of commit c9d02c2);
        bias_timing's tail_on_pulse_ns
    * - DR-47
      - With 0.65 Mohm at fast and 13.5 pF the resistor's noise would be

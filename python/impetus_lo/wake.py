@@ -90,6 +90,28 @@ def wake_deck(title, t_en, t_stop, saves, control, step=2.8e-12, klu=False,
     ] + control + [".endc", ".end"])
 
 
+def line_measures(node, probe, start, stop):
+    """Capacitance behind a 0 V probe, as charge over voltage.
+
+    The probe's current is integrated from start to stop and divided by the
+    change of v(node) over the same span, and is printed as c_line with the
+    two voltages as v_line_en and v_line_end. The capacitance must be linear
+    and the probe must carry nothing else.
+    """
+    return [
+        "meas tran q_line integ i(%s) from=%g to=%g" % (probe, start, stop),
+        "meas tran v_line_en find v(%s) at=%g" % (node, start),
+        "meas tran v_line_end find v(%s) at=%g" % (node, stop),
+        "let c_line = q_line / (v_line_end - v_line_en)",
+        'echo "c_line = $&c_line"',
+        'echo "v_line_en = $&v_line_en"',
+        'echo "v_line_end = $&v_line_end"',
+    ]
+
+
+LINE_FIGURES = ["c_line", "v_line_en", "v_line_end"]
+
+
 def word_at(figures, bits, supply_v):
     return measure.read_word([figures[bit] for bit in bits], supply_v)
 

@@ -164,9 +164,10 @@ kit's OpenROAD flow into build/flow:
     make layout
     make flow
 
-The tests run the project's pytest (measurement code, deck runner, extraction
-script, the model's pure functions, the Leeson function and the Icarus
-testbenches of lo_cal) and then `signoff run` on every configuration in
+The tests run the project's pytest (measurement code, deck runner, the whole
+bench's line-capacitance measure on a known capacitor, extraction script, the
+model's pure functions, the Leeson function and the Icarus testbenches of
+lo_cal) and then `signoff run` on every configuration in
 signoff/ (the macro and the three drawn cells). The four runs start together,
 and each log is printed once its run ends:
 
