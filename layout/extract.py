@@ -250,10 +250,17 @@ def rewrite(raw, cell, ports, schematic, extra, varicaps=()):
     lines += merge_fingers(devices, schematic)
     lines += body
     inside = varicap_couplings(varicaps)
+    kept = []
     for name, first, second, farads in capacitors:
         if first in connected and second in connected and value(farads) > 0 \
                 and frozenset((first, second)) not in inside:
-            lines.append(f"{name} {first} {second} {farads}")
+            kept.append((*sorted((first, second)), farads))
+    # Magic lists the capacitors, and the two nodes of each, in an order that
+    # changes from one extraction to the next. That reorders the simulator's
+    # matrix and moves transient figures in their fourth digit, so they are
+    # written in one order, nodes sorted and numbered afresh.
+    for index, (first, second, farads) in enumerate(sorted(kept)):
+        lines.append(f"C{index} {first} {second} {farads}")
     lines += added
     lines.append(".ends")
     return lines

@@ -60,3 +60,21 @@ def test_adds_both_instances_with_the_schematic_nodes(tmp_path):
 def test_fails_on_missing_or_garbled_input(tmp_path, varicaps, fingers):
     with pytest.raises(SystemExit):
         run(tmp_path, varicaps, fingers)
+
+
+def capacitor_lines(tmp_path, name, capacitors):
+    raw = tmp_path / name
+    raw.write_text("\n".join(
+        [f".subckt varactor_flat {PORTS}"] + capacitors + [".ends", ""]))
+    lines = extract.rewrite(str(raw), "varactor", PORTS.split(), [], None)
+    return [line for line in lines if line[0] == "C"]
+
+
+def test_capacitors_come_out_in_one_order(tmp_path):
+    # Magic lists capacitors and their nodes in another order on each run
+    first = capacitor_lines(tmp_path, "a.spice", [
+        "C0 vdd tank_p 1.5f", "C1 tank_n tank_p 2f", "C2 en vss 0.3f"])
+    second = capacitor_lines(tmp_path, "b.spice", [
+        "C0 vss en 0.3f", "C1 tank_p vdd 1.5f", "C2 tank_p tank_n 2f"])
+    assert first == second == [
+        "C0 en vss 0.3f", "C1 tank_n tank_p 2f", "C2 tank_p vdd 1.5f"]
