@@ -87,7 +87,7 @@ FAIL on two items, and both are mended in the next commit:
   (`signoff run signoff/impetus_lo.toml --only faults`) the faulted noise bench
   gave -99.14, -100.60 and -99.41 dBc/Hz at tt, slow and fast, each past the
   limit. That run had not finished its clean runs when these documents were
-  written, so its verdict is not recorded; the clean-clone run of 91927a6 below
+  written, so its verdict is not recorded; the clean-clone run of 953f0bd below
   caught the fault.
 
 The whole bench now carries 0.2 pF on the iref pin, the most that section 2
@@ -97,15 +97,17 @@ start-up 14.199, 19.049 and 12.946 ns at tt, slow and fast, startup_pulse
 16.775 ns at slow, count error 0, 1 and 1, and the line's capacitance 0.2 pF
 at every corner (iref_line).
 
-The clean-clone run of .ci/run on commit 91927a6 (8 cores, empty HOME,
-CI=true) exited 0 in 2279 s. vco_core, cap_bank and varactor end in SIGNOFF
+The clean-clone run of .ci/run on commit 953f0bd (8 cores, empty HOME,
+CI=true) exited 0 in 1989 s. vco_core, cap_bank and varactor end in SIGNOFF
 PASS and the macro in SIGNOFF OPEN, with only tail_on and hold_settle open
 (both out of reach). Its whole-bench figures are those of the runs on c9d02c2
-to the last digit. Its search bench met its rows at slow (1.463 us, 0.2547
-band steps, 6.1348 GHz), tail_slope_agreement is 0.496 dB at worst (slow), and
-the macro's three planted faults were all caught. Its other rows differ from
-the datasheet's by at most 0.02 dB in phase noise and 1.4 % of the figure
-elsewhere, and change no status.
+to the last digit. Its search bench met its rows at slow (1.463 us, 0.255 band
+steps, 6.13476 GHz), tail_slope_agreement is 0.517 dB at worst (slow), and the
+macro's three planted faults were all caught. Its other rows differ from the
+datasheet's by at most 0.7 % of the figure, except model_agreement (at most
+0.0015 points higher, 0.0821 % at slow), and change no status. Since that
+commit the extracted capacitors are written in one order, so two runs of one
+tree give the same figures (doc/notes/extraction-order.md).
 
 Every other row of the specification and of the project is met at every
 corner except the two rows out of reach, tail_on and hold_settle. phase_noise
@@ -195,48 +197,49 @@ fresh machine. .ci/run builds the netlists and the RTL from source and calls
 `make test`, which draws the layouts, runs pytest and then the four sign-off
 configurations side by side.
 
-The clean-clone run of commit 91927a6 took 38.0 minutes (2279 s, measured
+The clean-clone run of commit 953f0bd took 33.2 minutes (1989 s, measured
 around .ci/run with an empty HOME and CI=true) on a machine whose `nproc` is 8,
 with nothing else running. It is over the 30 minutes aimed at. The macro's
-benches ended at 32.2 minutes and the planted faults, which rerun their rows at
-every corner, took the last 6. The wall time of each bench in that run is
+benches ended at 28.1 minutes and the planted faults, which rerun their rows at
+every corner, took the last 5. The wall time of each bench in that run is
 listed below, from the file times of its run folders
 (build/signoff/impetus_lo/spec), with the minutes at which it started and
 ended. The CPU minutes are the sums of the CPU times of the run's processes
-whose working folder lies inside the clone, sampled every 5 seconds from the
-run's start, so processes that lived less than 5 seconds or worked elsewhere
-are missing and the figures are lower bounds (241 CPU minutes in all, 15 of
-them in the faults).
+whose working folder lies inside the clone, sampled every 5 seconds from 10
+seconds after the run's start, so processes that lived less than 5 seconds or
+worked elsewhere are missing and the figures are lower bounds (212 CPU minutes
+in all, 13 of them in the faults).
 
 | Bench | Runs | Longest run (min) | Started to ended (min) | CPU (min, sampled) |
 |---|---|---|---|---|
-| calibration | 1 | 22.8 (tt) | 0.6 to 23.4 | 22.6 |
-| search | 3 | 19.0 (slow) | 0.6 to 19.6 | 47.4 |
-| whole | 4 | 12.4 (slow) | 0.6 to 30.9 | 41.0 |
-| current | 2 | 11.7 (tt) | 20.4 to 32.2 | 12.5 |
-| divider | 3 | 7.6 (slow) | 22.8 to 30.5 | 21.4 |
-| agreement | 3 | 7.5 (slow) | 10.3 to 18.3 | 18.2 |
-| noise | 3 | 4.8 (slow) | 0.6 to 13.5 | 11.8 |
-| tuning | 13 | 3.0 (tt) | 13.5 to 22.5 | 30.4 |
-| bank_step | 1 | 2.8 (fast) | 26.1 to 29.0 | 2.8 |
-| bias_timing | 3 | 2.1 (slow) | 22.1 to 24.3 | 5.8 |
-| step_check | 1 | 1.8 (tt) | 26.2 to 28.0 | 1.8 |
-| flow | 1 | 1.2 (tt) | 20.9 to 22.2 | 0.0 |
-| bias_loops | 3 | 0.8 (tt) | 21.4 to 22.4 | 2.1 |
-| chain | 10 | 0.5 (tt_sample_5) | 24.1 to 25.8 | 4.1 |
-| varactor_cv | 3 | 0.4 (tt) | 25.8 to 26.3 | 1.1 |
-| prescaler | 3 | 0.3 (slow) | 22.4 to 22.8 | 0.6 |
-| hold | 3 | 0.2 (tt) | 25.5 to 25.9 | 0.5 |
-| buffer | 2 | 0.1 (slow_temp_-40) | 20.2 to 20.4 | 0.1 |
-| logic | 1 | 0.1 (tt) | 20.8 to 20.9 | 0.0 |
-| vco | 3 | 0.1 (slow) | 21.2 to 21.4 | 0.0 |
+| calibration | 1 | 19.2 (tt) | 0.5 to 19.7 | 18.9 |
+| search | 3 | 16.7 (slow) | 0.5 to 17.2 | 41.7 |
+| whole | 4 | 10.5 (slow) | 0.5 to 27.5 | 35.7 |
+| current | 2 | 9.9 (tt) | 18.3 to 28.1 | 10.4 |
+| divider | 3 | 6.7 (slow) | 20.3 to 27.1 | 19.0 |
+| agreement | 3 | 6.6 (slow) | 9.5 to 16.2 | 15.9 |
+| noise | 3 | 4.5 (slow) | 0.5 to 12.2 | 10.5 |
+| tuning | 13 | 2.6 (tt) | 12.2 to 20.4 | 28.9 |
+| bank_step | 1 | 2.6 (fast) | 23.1 to 25.7 | 2.6 |
+| step_check | 1 | 2.0 (tt) | 23.2 to 25.2 | 1.9 |
+| bias_timing | 3 | 1.9 (fast) | 19.5 to 21.9 | 5.1 |
+| flow | 1 | 1.0 (tt) | 18.5 to 19.5 | 0.0 |
+| bias_loops | 3 | 0.7 (fast) | 19.4 to 20.1 | 1.9 |
+| varactor_cv | 3 | 0.5 (tt) | 22.7 to 23.3 | 1.2 |
+| chain | 10 | 0.4 (tt_sample_2) | 21.2 to 22.8 | 2.9 |
+| prescaler | 3 | 0.3 (slow) | 20.0 to 20.4 | 0.5 |
+| hold | 3 | 0.2 (slow) | 22.5 to 22.8 | 0.4 |
+| buffer | 2 | 0.1 (slow_temp_-40) | 18.1 to 18.3 | 0.1 |
+| logic | 1 | 0.1 (tt) | 18.4 to 18.4 | 0.1 |
+| vco | 3 | 0.1 (tt) | 19.2 to 19.4 | 0.1 |
 
 The flow's processes worked outside the clone, so its CPU time was not
-sampled. The run of 2443916 took 86.7 minutes with `make crossings` (three
-simulations at a time) beside it for its first 20 minutes, and its benches'
-longest runs were 2.0 to 2.5 times those above. The run's CPU time is still more
-than the 240 minutes that a two-core machine could give in 120, and no solver
-or step change with a recorded comparison has been made to bring it down.
+sampled. The clean-clone run of 91927a6 took 38.0 minutes (2279 s, at least 241
+CPU minutes), and that of 2443916 took 86.7 minutes with `make crossings`
+(three simulations at a time) beside it for its first 20 minutes. At 212 CPU
+minutes or more, a two-core machine would need at least 106 minutes, too close
+to the 120 that CI allows to count on, and no solver or step change with a
+recorded comparison has been made to bring it down.
 
 ## 5 Open items
 
@@ -250,9 +253,9 @@ prints.
   the tail reaches 90 % a few nanoseconds later than before, and start-up
   still holds its 20 ns at every corner.
 
-- CI's time: 38.0 minutes on 8 cores against the 30 aimed at, and at least 241
-  CPU minutes, so a machine with 2 cores would not end within 120 minutes
-  (section 4).
+- CI's time: 33.2 minutes on 8 cores against the 30 aimed at, and at least 212
+  CPU minutes, so a machine with 2 cores would need at least 106 of the 120
+  minutes that CI allows (section 4).
 
 The stretch goals startup_stretch and phase_noise_stretch are missed at some
 corners and gate nothing.

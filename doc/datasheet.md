@@ -167,11 +167,11 @@ vco_swing and vco_swing_low_supply) come from separate runs of the whole bench
 on commit c9d02c2, which puts 0.2 pF on the iref pin (`signoff sim
 signoff/impetus_lo.toml whole --corner tt`, and likewise at slow and fast, the
 three side by side, 10 to 12 minutes each). The clean-clone run of .ci/run on
-commit 91927a6 (8 cores, empty HOME) gave the same whole-bench figures to the
+commit 953f0bd (8 cores, empty HOME) gave the same whole-bench figures to the
 last digit, and tail_slope_agreement, a row since commit ef6aa6e, comes from
-it. Its other rows differ from those listed here by at most 0.02 dB in phase
-noise and 1.4 % of the figure elsewhere, and change no status; they were not
-taken into this section. vco_core, cap_bank and
+it. Its other rows differ from those listed here by at most 0.7 % of the
+figure, except model_agreement (at most 0.0015 points higher), and change no
+status; they were not taken into this section. vco_core, cap_bank and
 varactor are simulated from their extracted netlists (capacitance only,
 layout/extract.py) and the other blocks from their schematics. The Source column
 marks each row as extracted (its bench holds a drawn cell), schematic (it holds
@@ -234,7 +234,7 @@ They are listed below.
 | tail_loop_margin | 45 min | deg | 76.3454 | 76.3454 | 76.3454 |  | extracted | met |
 | filter_loop_gain | -6 max | dB | -26.8576 | -21.0498 | -43.2691 |  | extracted | met |
 | phase_noise_margin | -106 max | dBc/Hz | -107.85 | -109.01 | -106.63 |  | model | met |
-| tail_slope_agreement | -1.5 to 1.5 | dB | 0.015 | 0.496 | -0.25 |  | model | met |
+| tail_slope_agreement | -1.5 to 1.5 | dB | 0.052 | 0.517 | -0.361 |  | model | met |
 | tail_peak | 3.5 max | mA | 3.01511 | 3.03515 | 3.40735 |  | extracted | met |
 | done_step | -0.1 to 0.1 | % | 0.0633364 | 0.066979 | 0.0297315 |  | extracted | met |
 | gate_leakage | -1 to 1 | % | 0.405302 | 0.381394 | -0.0486155 |  | extracted | met |
